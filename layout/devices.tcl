@@ -1,0 +1,234 @@
+# ----------------------------------------------------------------------------
+# devices.tcl    diffusion chains, contacts and wires (Magic)
+# ----------------------------------------------------------------------------
+
+namespace eval jidra {
+    # design rules used for placement, um
+    variable rule [dict create \
+        licon       0.17 \
+        licon_gate  0.05 \
+        diff_end    0.04 \
+        diff_y      0.06 \
+        poly_space  0.21 \
+        endcap      0.13 \
+        li_ext      0.08 \
+        contact_pitch 0.34 \
+        length      0.15 \
+    ]
+
+    # nmos contacts rise from here, pmos contacts fall from here
+    variable n_contact_bottom 0.335
+    variable p_contact_top    2.385
+}
+
+proc jidra::r {name} {
+    variable rule
+    return [dict get $rule $name]
+}
+
+# ----------------------------------------------------------------------------
+# Diffusion chains
+# ----------------------------------------------------------------------------
+
+# A chain is one diffusion strip of gates in series: items alternate
+# contact nets and gate nets, starting and ending with a contact net.
+# A contact net of "-" leaves the shared diffusion uncontacted.  SPACE
+# maps an item index to extra diffusion inserted before that item.
+# Returns a dict of x centres (c0 c1 ... and g1 g2 ...), the diffusion
+# box (x1 y1 x2 y2), the contact rows (cy) and the nets.
+proc jidra::chain {row x0 w items {space {}}} {
+    variable n_contact_bottom
+    variable p_contact_top
+
+    if {$row ni {n p}} {
+        error "jidra: chain row must be n or p, got '$row'"
+    }
+    set count [llength $items]
+    if {$count < 3 || $count % 2 == 0} {
+        error "jidra: a chain alternates contact and gate nets and ends on a contact: $items"
+    }
+    if {[lindex $items 0] eq "-" || [lindex $items end] eq "-"} {
+        error "jidra: a chain must start and end on a contact: $items"
+    }
+    set minw [expr {$row eq "n" ? 0.36 : 0.42}]
+    if {$w < $minw - 1e-9} {
+        error "jidra: $row chain width $w is under $minw um"
+    }
+
+    set licon  [r licon]
+    set gap    [r licon_gate]
+    set length [r length]
+
+    # vertical extent and contact rows
+    if {$row eq "n"} {
+        set y1 [expr {$n_contact_bottom - [r diff_y]}]
+        set y2 [expr {$y1 + $w}]
+        set cy {}
+        set c1 $n_contact_bottom
+        while {$c1 + $licon + [r diff_y] <= $y2 + 1e-9} {
+            lappend cy [expr {$c1 + $licon / 2.0}]
+            set c1 [expr {$c1 + [r contact_pitch]}]
+        }
+        set diff ndiff ; set contact ndiffc ; set fet scnmos
+    } else {
+        set y2 [expr {$p_contact_top + [r diff_y]}]
+        set y1 [expr {$y2 - $w}]
+        set cy {}
+        set c2 $p_contact_top
+        while {$c2 - $licon - [r diff_y] >= $y1 - 1e-9} {
+            lappend cy [expr {$c2 - $licon / 2.0}]
+            set c2 [expr {$c2 - [r contact_pitch]}]
+        }
+        set diff pdiff ; set contact pdiffc ; set fet scpmoshvt
+    }
+    if {[llength $cy] == 0} {
+        error "jidra: $row chain width $w holds no contact"
+    }
+
+    # x positions
+    set result [dict create nets $items row $row cy $cy]
+    set x [expr {$x0 + [r diff_end]}]
+    set previous ""
+    for {set i 0} {$i < $count} {incr i} {
+        set net [lindex $items $i]
+        if {[dict exists $space $i]} {
+            set x [expr {$x + [dict get $space $i]}]
+        }
+        if {$i % 2 == 0} {
+            set index [expr {$i / 2}]
+            if {$net eq "-"} {
+                dict set result c$index ""
+                continue
+            }
+            if {$previous eq "g"} {
+                set x [expr {$x + $gap}]
+            }
+            dict set result c$index [expr {$x + $licon / 2.0}]
+            set x [expr {$x + $licon}]
+            set previous c
+        } else {
+            set index [expr {($i + 1) / 2}]
+            if {$previous eq "c"} {
+                set x [expr {$x + $gap}]
+            } else {
+                set x [expr {$x + [r poly_space]}]
+            }
+            dict set result g$index [expr {$x + $length / 2.0}]
+            set x [expr {$x + $length}]
+            set previous g
+        }
+    }
+    set x2 [expr {$x + [r diff_end]}]
+    dict set result box [list $x0 $y1 $x2 $y2]
+
+    # paint
+    paint $diff $x0 $y1 $x2 $y2
+    for {set i 1} {$i < $count} {incr i 2} {
+        set gx [dict get $result g[expr {($i + 1) / 2}]]
+        set gl [expr {$gx - $length / 2.0}]
+        set gr [expr {$gx + $length / 2.0}]
+        paint $fet  $gl $y1 $gr $y2
+        paint poly $gl [expr {$y1 - [r endcap]}] $gr $y1
+        paint poly $gl $y2 $gr [expr {$y2 + [r endcap]}]
+    }
+    for {set i 0} {$i < $count} {incr i 2} {
+        set cx [dict get $result c[expr {$i / 2}]]
+        if {$cx eq ""} {
+            continue
+        }
+        foreach yc $cy {
+            square $contact $cx $yc $licon $licon
+        }
+        set lo [expr {[tcl::mathfunc::min {*}$cy] - $licon / 2.0}]
+        set hi [expr {[tcl::mathfunc::max {*}$cy] + $licon / 2.0}]
+        paint locali [expr {$cx - $licon / 2.0}] [expr {$lo - [r li_ext]}] \
+                     [expr {$cx + $licon / 2.0}] [expr {$hi + [r li_ext]}]
+    }
+    return $result
+}
+
+# x centre of contact or gate KEY (c3, g2) of a chain
+proc jidra::at {chain key} {
+    set x [dict get $chain $key]
+    if {$x eq ""} {
+        error "jidra: $key of the chain has no contact"
+    }
+    return $x
+}
+
+# li extent of contact KEY, as {bottom top}
+proc jidra::contact_span {chain key} {
+    set cy [dict get $chain cy]
+    set half [expr {[r licon] / 2.0 + [r li_ext]}]
+    set a [expr {[tcl::mathfunc::min {*}$cy] - $half}]
+    set b [expr {[tcl::mathfunc::max {*}$cy] + $half}]
+    return [list $a $b]
+}
+
+# ----------------------------------------------------------------------------
+# Contacts
+# ----------------------------------------------------------------------------
+
+# Poly contact at x, y.  The poly pad is longer along y; the li pad is
+# longer along LI (x or y), which sets where the li can be joined.
+proc jidra::pcon {x y {li y}} {
+    square poly     $x $y 0.27 0.33
+    square polycont $x $y 0.17 0.17
+    if {$li eq "x"} {
+        square locali $x $y 0.33 0.17
+    } else {
+        square locali $x $y 0.17 0.33
+    }
+}
+
+# li to met1 contact at x, y; the met1 pad is longer along M1
+proc jidra::mcon {x y {m1 x}} {
+    square locali $x $y 0.17 0.17
+    square viali  $x $y 0.17 0.17
+    if {$m1 eq "x"} {
+        square metal1 $x $y 0.29 0.23
+    } else {
+        square metal1 $x $y 0.23 0.29
+    }
+}
+
+# Gate pad: a poly contact at (x + dx, y) on the gate line at x.  The
+# gate line is drawn from y0 (its end at the diffusion) to the pad, with a
+# jog when the pad is offset.
+proc jidra::gate_pad {x y0 y {dx 0} {li y}} {
+    set w [r length]
+    vwire poly $x $y0 $y $w
+    if {$dx != 0} {
+        hwire poly $y $x [expr {$x + $dx}] $w
+    }
+    pcon [expr {$x + $dx}] $y $li
+}
+
+# li strip over a contact column at x, from y1 to y2 exactly
+proc jidra::strip {x y1 y2} {
+    paint locali [expr {$x - 0.085}] $y1 [expr {$x + 0.085}] $y2
+}
+
+# ----------------------------------------------------------------------------
+# Wires
+# ----------------------------------------------------------------------------
+
+# horizontal wire of width W along y from x1 to x2; like a path, it runs
+# half its width past both end points so that wires meeting at a point
+# overlap
+proc jidra::hwire {layer y x1 x2 w} {
+    if {$x1 > $x2} {
+        lassign [list $x1 $x2] x2 x1
+    }
+    set h [expr {$w / 2.0}]
+    paint $layer [expr {$x1 - $h}] [expr {$y - $h}] [expr {$x2 + $h}] [expr {$y + $h}]
+}
+
+# vertical wire of width W along x from y1 to y2, ends as hwire
+proc jidra::vwire {layer x y1 y2 w} {
+    if {$y1 > $y2} {
+        lassign [list $y1 $y2] y2 y1
+    }
+    set h [expr {$w / 2.0}]
+    paint $layer [expr {$x - $h}] [expr {$y1 - $h}] [expr {$x + $h}] [expr {$y2 + $h}]
+}

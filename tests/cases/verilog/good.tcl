@@ -1,0 +1,28 @@
+# ----------------------------------------------------------------------------
+# good.tcl    test case: a table of one precharged cell and one sampler
+# ----------------------------------------------------------------------------
+
+dict set jidra::table::cells t_and2_1 {
+    kind     precharged
+    inputs   {A A_N B B_N CLK}
+    outputs  {Y Y_N}
+    pairs    {{A A_N} {B B_N} {Y Y_N}}
+    function {
+        Y   {CLK & A & B}
+        Y_N {CLK & (A & B_N | A_N & (B | B_N))}
+    }
+}
+
+dict set jidra::table::cells t_enc_1 {
+    kind     sampler
+    inputs   {A CLK}
+    outputs  {Y Y_N}
+    pairs    {{Y Y_N}}
+    state    {IQ IQN}
+    next     A
+    clock    CLK
+    function {
+        Y   {CLK & IQ}
+        Y_N {CLK & IQN}
+    }
+}

@@ -1,0 +1,13 @@
+# ----------------------------------------------------------------------------
+# unknown.tcl    test case: a rail function that names no input of the cell
+# ----------------------------------------------------------------------------
+
+dict set jidra::table::cells t_and2_1 {
+    kind     precharged
+    inputs   {A A_N B B_N CLK}
+    outputs  {Y Y_N}
+    function {
+        Y   {CLK & A & C}
+        Y_N {CLK & (A & B_N | A_N & (B | B_N))}
+    }
+}
