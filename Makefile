@@ -16,7 +16,7 @@ LEF      := $(CELLS:%=build/lef/%.lef)
 VERILOG  := $(CELLS:%=build/verilog/%.v)
 EXTRACTED:= $(CELLS:%=build/extracted/%.spice)
 
-LAYOUT_SOURCES := layout/template.tcl layout/devices.tcl layout/build.tcl
+LAYOUT_SOURCES := layout/template.tcl layout/devices.tcl layout/sabl.tcl layout/build.tcl
 
 .PHONY: all layouts views extracted update test check clean
 

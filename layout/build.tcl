@@ -12,6 +12,7 @@
 set root [pwd]
 source [file join $root layout template.tcl]
 source [file join $root layout devices.tcl]
+source [file join $root layout sabl.tcl]
 
 proc jidra::fail {message} {
     puts stderr "jidra build: $message"

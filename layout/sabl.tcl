@@ -1,0 +1,189 @@
+# ----------------------------------------------------------------------------
+# sabl.tcl    sense-amplifier core and output inverters of a stage
+# ----------------------------------------------------------------------------
+
+namespace eval jidra::sabl {
+    # met1 tracks
+    variable m_t    0.51   ;# T, true side of the pull-down network
+    variable m_f    0.85   ;# F, false side
+    variable m_p    1.26   ;# P
+    variable m_pn   1.70   ;# P_N
+    variable m_clk  2.21   ;# CLK
+
+    variable li     0.17
+    variable m1     0.14
+    variable gap    0.27   ;# diffusion break
+}
+
+# ----------------------------------------------------------------------------
+# Core
+# ----------------------------------------------------------------------------
+
+# Sense amplifier, equaliser and precharge pair.  The pfet row starts at
+# XP; the nfet row is placed under it.  The nfets are
+#   P_N | SA1 (P) | T | EQ (VPWR) | F | SA0 (P_N) | P
+# with the walls P_N and P at the ends; the gates of SA1 and SA0 run up
+# into the pfets.  T and F are widened so that the pads of the two
+# sense-amplifier gates clear the equaliser.  Returns the x positions.
+proc jidra::sabl::core {xp wn wp} {
+    variable m_p
+    variable m_pn
+    variable m_clk
+    variable li
+    variable m1
+
+    set cp [jidra::chain p $xp $wp {VPWR CLK P_N P VPWR P_N P CLK VPWR} {4 0.41 5 0.41}]
+    set x0 [jidra::at $cp c1]
+    set cn [jidra::chain n [expr {$x0 - 0.125}] $wn {P_N P T VPWR F P_N P} {3 0.20 4 0.20}]
+
+    set r [dict create x0 $x0]
+    foreach {key at} {x1 g1 xt c1 x2 g2 xf c2 x3 g3 x4 c3} {
+        dict set r $key [jidra::at $cn $at]
+    }
+    dict with r {}
+
+    set gy  [expr {[lindex [dict get $cn box] 3] + [jidra::r endcap]}]
+    set py  [expr {[lindex [dict get $cp box] 1] - [jidra::r endcap]}]
+    set nlo [lindex [jidra::contact_span $cn c0] 0]
+    set plo [lindex [jidra::contact_span $cp c0] 0]
+
+    # sense amplifier gates run from nfet to pfet
+    jidra::vwire poly $x1 $gy $py 0.15
+    jidra::vwire poly $x3 $gy $py 0.15
+
+    # walls: P_N and P join their nfet and pfet drains
+    jidra::strip $x0 $nlo $plo
+    jidra::strip $x4 $nlo $plo
+
+    # VPWR contacts of the pfets
+    foreach k {c0 c2 c4} {
+        jidra::strip [jidra::at $cp $k] $plo 2.72
+    }
+
+    # equaliser gate to VPWR
+    set l1 0.97
+    jidra::gate_pad $x2 $gy $l1 0 y
+    jidra::strip $x2 $l1 $plo
+
+    # cross coupling on met1: SA1 gate to P, SA0 gate to P_N
+    set sa1_pad [expr {$x1 + 0.13}]
+    set sa0_pad [expr {$x3 - 0.13}]
+    jidra::hwire poly $m_p $x1 $sa1_pad 0.15
+    jidra::pcon $sa1_pad $m_p y
+    jidra::mcon $sa1_pad $m_p x
+    jidra::hwire poly $m_pn $sa0_pad $x3 0.15
+    jidra::pcon $sa0_pad $m_pn y
+    jidra::mcon $sa0_pad $m_pn x
+    jidra::mcon $x4 $m_p x
+    jidra::mcon $x0 $m_pn x
+    jidra::hwire metal1 $m_pn $x0 $sa0_pad $m1
+
+    # precharge gates, each up to the CLK track
+    set pc1_pad [expr {[jidra::at $cp g1] - 0.21}]
+    set pc0_pad [expr {[jidra::at $cp g4] + 0.21}]
+    set pc_y 1.65
+    foreach {g pad} [list [jidra::at $cp g1] $pc1_pad [jidra::at $cp g4] $pc0_pad] {
+        jidra::vwire poly $g $py $pc_y 0.15
+        jidra::hwire poly $pc_y $g $pad 0.15
+        jidra::pcon $pad $pc_y y
+        jidra::mcon $pad [expr {$pc_y + 0.05}] y
+        jidra::vwire metal1 $pad [expr {$pc_y + 0.05}] $m_clk 0.23
+    }
+
+    dict set r sa1_pad $sa1_pad
+    dict set r sa0_pad $sa0_pad
+    dict set r pc1_pad $pc1_pad
+    dict set r pc0_pad $pc0_pad
+    dict set r nlo $nlo
+    dict set r pend [lindex [dict get $cp box] 2]
+    dict set r nend [lindex [dict get $cn box] 2]
+    return $r
+}
+
+# T and F of the core down to contacts of the pull-down network: T on met1
+# at m_t (its li no higher than the track), F on met1 at m_f
+proc jidra::sabl::sides {core tlist flist} {
+    variable m_t
+    variable m_f
+    variable m1
+    set nlo [dict get $core nlo]
+
+    set xs {}
+    foreach x [concat [dict get $core xt] $tlist] {
+        jidra::strip $x $nlo 0.595
+        jidra::mcon $x $m_t x
+        lappend xs $x
+    }
+    jidra::hwire metal1 $m_t [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $m1
+
+    set xs {}
+    foreach x [concat [dict get $core xf] $flist] {
+        jidra::strip $x $nlo 0.935
+        jidra::mcon $x $m_f x
+        lappend xs $x
+    }
+    jidra::hwire metal1 $m_f [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $m1
+}
+
+# CLK met1 from a li riser at X (which the cell draws up to the track) to
+# both precharge pads
+proc jidra::sabl::clock {core x} {
+    variable m_clk
+    variable m1
+    jidra::mcon $x $m_clk x
+    jidra::hwire metal1 $m_clk $x [dict get $core pc0_pad] $m1
+}
+
+# ----------------------------------------------------------------------------
+# Output inverters
+# ----------------------------------------------------------------------------
+
+# Y from P_N and Y_N from P, right of the core, their drains side by side.
+# Y's gate is joined to the SA0 gate (P_N) by poly; Y_N's gate takes P from
+# the P track.  Returns the x of the Y and Y_N walls and the right end.
+proc jidra::sabl::outputs {core wno wpo} {
+    variable m_p
+    variable m1
+    variable gap
+
+    set gyo [expr {[dict get $core pend] + $gap + 0.335}]
+    set x   [expr {$gyo - 0.335}]
+    set ony [jidra::chain n $x $wno {VGND P_N Y}]
+    set opy [jidra::chain p $x $wpo {VPWR P_N Y}]
+    set x   [expr {[lindex [dict get $ony box] 2] + $gap}]
+    set onn [jidra::chain n $x $wno {Y_N P VGND}]
+    set opn [jidra::chain p $x $wpo {Y_N P VPWR}]
+
+    set xy   [jidra::at $ony c1]
+    set xyn  [jidra::at $onn c0]
+    set gyno [jidra::at $onn g1]
+    set ntop [lindex [dict get $ony box] 3]
+    set pbot [lindex [dict get $opy box] 1]
+    set plo  [lindex [jidra::contact_span $opy c0] 0]
+    set nlo  [lindex [jidra::contact_span $ony c0] 0]
+
+    # gates through both rows
+    foreach g [list $gyo $gyno] {
+        jidra::vwire poly $g [expr {$ntop + 0.13}] [expr {$pbot - 0.13}] 0.15
+    }
+
+    # output walls and supplies
+    jidra::strip $xy  $nlo $plo
+    jidra::strip $xyn $nlo $plo
+    jidra::strip [jidra::at $ony c0] 0.0 $nlo
+    jidra::strip [jidra::at $onn c1] 0.0 $nlo
+    jidra::strip [jidra::at $opy c0] $plo 2.72
+    jidra::strip [jidra::at $opn c1] $plo 2.72
+
+    # Y gate is P_N: poly from the SA0 gate
+    jidra::hwire poly 1.00 [dict get $core x3] $gyo 0.15
+
+    # Y_N gate is P: met1 from the P track
+    set pad [expr {$gyno + 0.13}]
+    jidra::hwire poly $m_p $gyno $pad 0.15
+    jidra::pcon $pad $m_p y
+    jidra::mcon $pad $m_p x
+    jidra::hwire metal1 $m_p [dict get $core sa1_pad] $pad $m1
+
+    return [dict create y $xy y_n $xyn end [lindex [dict get $onn box] 2]]
+}
