@@ -32,16 +32,28 @@ proc jidra::r {name} {
 
 # A chain is one diffusion strip of gates in series: items alternate
 # contact nets and gate nets, starting and ending with a contact net.
-# A contact net of "-" leaves the shared diffusion uncontacted.  SPACE
-# maps an item index to extra diffusion inserted before that item.
-# Returns a dict of x centres (c0 c1 ... and g1 g2 ...), the diffusion
-# box (x1 y1 x2 y2), the contact rows (cy) and the nets.
-proc jidra::chain {row x0 w items {space {}}} {
+# A contact net of "-" leaves the shared diffusion uncontacted.  OPTS may
+# hold:
+#   space   item index -> extra diffusion inserted before that item
+#   length  gate number (1, 2, ...) -> gate length, default 0.15
+#   anchor  std: contacts keep li clear of the rail by extending it along
+#           y; kit: the diffusion runs 0.04 nearer the rail, as in the kit's
+#           cells, and signal contacts extend their li along x instead
+# Returns a dict of x centres (c0 c1 ... and g1 g2 ...), gate lengths
+# (l1 l2 ...), the diffusion box (x1 y1 x2 y2), the contact rows (cy) and
+# the nets.
+proc jidra::chain {row x0 w items {opts {}}} {
     variable n_contact_bottom
     variable p_contact_top
 
+    set space  [expr {[dict exists $opts space]  ? [dict get $opts space]  : {}}]
+    set length [expr {[dict exists $opts length] ? [dict get $opts length] : {}}]
+    set anchor [expr {[dict exists $opts anchor] ? [dict get $opts anchor] : "std"}]
     if {$row ni {n p}} {
         error "jidra: chain row must be n or p, got '$row'"
+    }
+    if {$anchor ni {std kit}} {
+        error "jidra: chain anchor must be std or kit, got '$anchor'"
     }
     set count [llength $items]
     if {$count < 3 || $count % 2 == 0} {
@@ -55,29 +67,45 @@ proc jidra::chain {row x0 w items {space {}}} {
         error "jidra: $row chain width $w is under $minw um"
     }
 
-    set licon  [r licon]
-    set gap    [r licon_gate]
-    set length [r length]
+    set licon [r licon]
+    set gap   [r licon_gate]
 
     # vertical extent and contact rows
+    set cy {}
     if {$row eq "n"} {
-        set y1 [expr {$n_contact_bottom - [r diff_y]}]
+        if {$anchor eq "kit"} {
+            set bottom 0.315
+            set y1     0.235
+        } else {
+            set bottom $n_contact_bottom
+            set y1     [expr {$bottom - [r diff_y]}]
+        }
         set y2 [expr {$y1 + $w}]
-        set cy {}
-        set c1 $n_contact_bottom
+        set c1 $bottom
         while {$c1 + $licon + [r diff_y] <= $y2 + 1e-9} {
             lappend cy [expr {$c1 + $licon / 2.0}]
             set c1 [expr {$c1 + [r contact_pitch]}]
         }
+        if {$y2 > 0.965 + 1e-9} {
+            error "jidra: n chain width $w reaches past 0.965 um, too near the nwell"
+        }
         set diff ndiff ; set contact ndiffc ; set fet scnmos
     } else {
-        set y2 [expr {$p_contact_top + [r diff_y]}]
+        if {$anchor eq "kit"} {
+            set top 2.425
+            set y2  2.485
+        } else {
+            set top $p_contact_top
+            set y2  [expr {$top + [r diff_y]}]
+        }
         set y1 [expr {$y2 - $w}]
-        set cy {}
-        set c2 $p_contact_top
+        set c2 $top
         while {$c2 - $licon - [r diff_y] >= $y1 - 1e-9} {
             lappend cy [expr {$c2 - $licon / 2.0}]
             set c2 [expr {$c2 - [r contact_pitch]}]
+        }
+        if {$y1 < 1.485 - 1e-9} {
+            error "jidra: p chain width $w reaches below 1.485 um, outside the nwell enclosure"
         }
         set diff pdiff ; set contact pdiffc ; set fet scpmoshvt
     }
@@ -86,7 +114,7 @@ proc jidra::chain {row x0 w items {space {}}} {
     }
 
     # x positions
-    set result [dict create nets $items row $row cy $cy]
+    set result [dict create nets $items row $row cy $cy anchor $anchor]
     set x [expr {$x0 + [r diff_end]}]
     set previous ""
     for {set i 0} {$i < $count} {incr i} {
@@ -108,13 +136,15 @@ proc jidra::chain {row x0 w items {space {}}} {
             set previous c
         } else {
             set index [expr {($i + 1) / 2}]
+            set l [expr {[dict exists $length $index] ? [dict get $length $index] : [r length]}]
             if {$previous eq "c"} {
                 set x [expr {$x + $gap}]
             } else {
                 set x [expr {$x + [r poly_space]}]
             }
-            dict set result g$index [expr {$x + $length / 2.0}]
-            set x [expr {$x + $length}]
+            dict set result g$index [expr {$x + $l / 2.0}]
+            dict set result l$index $l
+            set x [expr {$x + $l}]
             set previous g
         }
     }
@@ -124,13 +154,15 @@ proc jidra::chain {row x0 w items {space {}}} {
     # paint
     paint $diff $x0 $y1 $x2 $y2
     for {set i 1} {$i < $count} {incr i 2} {
-        set gx [dict get $result g[expr {($i + 1) / 2}]]
-        set gl [expr {$gx - $length / 2.0}]
-        set gr [expr {$gx + $length / 2.0}]
-        paint $fet  $gl $y1 $gr $y2
-        paint poly $gl [expr {$y1 - [r endcap]}] $gr $y1
-        paint poly $gl $y2 $gr [expr {$y2 + [r endcap]}]
+        set index [expr {($i + 1) / 2}]
+        set gx [dict get $result g$index]
+        set h  [expr {[dict get $result l$index] / 2.0}]
+        paint $fet  [expr {$gx - $h}] $y1 [expr {$gx + $h}] $y2
+        paint poly [expr {$gx - $h}] [expr {$y1 - [r endcap]}] [expr {$gx + $h}] $y1
+        paint poly [expr {$gx - $h}] $y2 [expr {$gx + $h}] [expr {$y2 + [r endcap]}]
     }
+    set lo [expr {[tcl::mathfunc::min {*}$cy] - $licon / 2.0}]
+    set hi [expr {[tcl::mathfunc::max {*}$cy] + $licon / 2.0}]
     for {set i 0} {$i < $count} {incr i 2} {
         set cx [dict get $result c[expr {$i / 2}]]
         if {$cx eq ""} {
@@ -139,10 +171,14 @@ proc jidra::chain {row x0 w items {space {}}} {
         foreach yc $cy {
             square $contact $cx $yc $licon $licon
         }
-        set lo [expr {[tcl::mathfunc::min {*}$cy] - $licon / 2.0}]
-        set hi [expr {[tcl::mathfunc::max {*}$cy] + $licon / 2.0}]
-        paint locali [expr {$cx - $licon / 2.0}] [expr {$lo - [r li_ext]}] \
-                     [expr {$cx + $licon / 2.0}] [expr {$hi + [r li_ext]}]
+        set net [lindex $items $i]
+        if {$anchor eq "kit" && $net ni {VGND VPWR}} {
+            paint locali [expr {$cx - $licon / 2.0 - [r li_ext]}] [expr {$lo - 0.04}] \
+                         [expr {$cx + $licon / 2.0 + [r li_ext]}] [expr {$hi + 0.04}]
+        } else {
+            paint locali [expr {$cx - $licon / 2.0}] [expr {$lo - [r li_ext]}] \
+                         [expr {$cx + $licon / 2.0}] [expr {$hi + [r li_ext]}]
+        }
     }
     return $result
 }
@@ -160,6 +196,10 @@ proc jidra::at {chain key} {
 proc jidra::contact_span {chain key} {
     set cy [dict get $chain cy]
     set half [expr {[r licon] / 2.0 + [r li_ext]}]
+    set net [lindex [dict get $chain nets] [expr {2 * [string range $key 1 end]}]]
+    if {[dict get $chain anchor] eq "kit" && $net ni {VGND VPWR}} {
+        set half [expr {[r licon] / 2.0 + 0.04}]
+    }
     set a [expr {[tcl::mathfunc::min {*}$cy] - $half}]
     set b [expr {[tcl::mathfunc::max {*}$cy] + $half}]
     return [list $a $b]

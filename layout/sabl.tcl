@@ -19,22 +19,41 @@ namespace eval jidra::sabl {
 # Core
 # ----------------------------------------------------------------------------
 
-# Sense amplifier, equaliser and precharge pair.  The pfet row starts at
-# XP; the nfet row is placed under it.  The nfets are
+# Sense amplifier, equaliser and precharge pair.  SIZE holds wn and ln (the
+# sense-amplifier nfets, which the equaliser shares as its width), wp (the
+# sense-amplifier and precharge pfets) and leq (the equaliser).  The pfet
+# row starts at XP and the nfet row is placed under it:
 #   P_N | SA1 (P) | T | EQ (VPWR) | F | SA0 (P_N) | P
-# with the walls P_N and P at the ends; the gates of SA1 and SA0 run up
-# into the pfets.  T and F are widened so that the pads of the two
-# sense-amplifier gates clear the equaliser.  Returns the x positions.
-proc jidra::sabl::core {xp wn wp} {
+# with the walls P_N and P at the ends.  The gates of SA1 and SA0 run up
+# into the pfets.  Returns the x positions and the band levels used.
+proc jidra::sabl::core {xp size} {
     variable m_p
     variable m_pn
     variable m_clk
-    variable li
     variable m1
 
-    set cp [jidra::chain p $xp $wp {VPWR CLK P_N P VPWR P_N P CLK VPWR} {4 0.41 5 0.41}]
+    dict with size {}
+    set lengths [dict create 1 $ln 2 $leq 3 $ln]
+
+    # T and F widen when the pads of the sense-amplifier gates come within
+    # poly spacing of the equaliser's end cap
+    set ntop0 [expr {$jidra::n_contact_bottom - [jidra::r diff_y] + $wn}]
+    set dy [expr {($m_p - 0.165) - ($ntop0 + [jidra::r endcap])}]
+    set sp 0.0
+    if {$dy < 0.21} {
+        set sp [expr {max(0.0, sqrt(0.21 * 0.21 - max($dy, 0.0) ** 2) - 0.08) + 0.005}]
+    }
+
+    # pfets: the VPWR region between the sense-amplifier pfets is stretched
+    # to sit over T, EQ and F
+    set span [expr {$ln + 2 * 0.05 + 2 * 0.17 + 2 * 0.05 + $leq + 2 * $sp}]
+    set stretch [expr {($span - 0.42) / 2.0}]
+    set cp [jidra::chain p $xp $wp {VPWR CLK P_N P VPWR P_N P CLK VPWR} \
+        [dict create space [dict create 4 $stretch 5 $stretch] \
+                     length [dict create 2 $ln 3 $ln]]]
     set x0 [jidra::at $cp c1]
-    set cn [jidra::chain n [expr {$x0 - 0.125}] $wn {P_N P T VPWR F P_N P} {3 0.20 4 0.20}]
+    set cn [jidra::chain n [expr {$x0 - 0.125}] $wn {P_N P T VPWR F P_N P} \
+        [dict create space [dict create 3 $sp 4 $sp] length $lengths]]
 
     set r [dict create x0 $x0]
     foreach {key at} {x1 g1 xt c1 x2 g2 xf c2 x3 g3 x4 c3} {
@@ -42,14 +61,23 @@ proc jidra::sabl::core {xp wn wp} {
     }
     dict with r {}
 
-    set gy  [expr {[lindex [dict get $cn box] 3] + [jidra::r endcap]}]
-    set py  [expr {[lindex [dict get $cp box] 1] - [jidra::r endcap]}]
-    set nlo [lindex [jidra::contact_span $cn c0] 0]
-    set plo [lindex [jidra::contact_span $cp c0] 0]
+    set ntop [lindex [dict get $cn box] 3]
+    set pbot [lindex [dict get $cp box] 1]
+    set gy   [expr {$ntop + [jidra::r endcap]}]
+    set py   [expr {$pbot - [jidra::r endcap]}]
+    set nlo  [lindex [jidra::contact_span $cn c0] 0]
+    set plo  [lindex [jidra::contact_span $cp c0] 0]
+
+    # band levels: a poly contact keeps 0.19 from ndiff and 0.235 from pdiff
+    set y_eq [expr {$ntop + 0.275}]
+    set y_p  [expr {max($m_p, $y_eq)}]
+    if {$y_p > $m_p + 1e-9 || $pbot - 0.32 < $m_pn - 1e-9} {
+        error "jidra: core band too narrow for the P and P_N tracks (nfet top $ntop, pfet bottom $pbot)"
+    }
 
     # sense amplifier gates run from nfet to pfet
-    jidra::vwire poly $x1 $gy $py 0.15
-    jidra::vwire poly $x3 $gy $py 0.15
+    jidra::vwire poly $x1 $gy $py $ln
+    jidra::vwire poly $x3 $gy $py $ln
 
     # walls: P_N and P join their nfet and pfet drains
     jidra::strip $x0 $nlo $plo
@@ -60,10 +88,9 @@ proc jidra::sabl::core {xp wn wp} {
         jidra::strip [jidra::at $cp $k] $plo 2.72
     }
 
-    # equaliser gate to VPWR
-    set l1 0.97
-    jidra::gate_pad $x2 $gy $l1 0 y
-    jidra::strip $x2 $l1 $plo
+    # equaliser gate to VPWR through the middle pfet contact
+    jidra::gate_pad $x2 $gy $y_eq 0 y
+    jidra::strip $x2 $y_eq $plo
 
     # cross coupling on met1: SA1 gate to P, SA0 gate to P_N
     set sa1_pad [expr {$x1 + 0.13}]
@@ -76,6 +103,7 @@ proc jidra::sabl::core {xp wn wp} {
     jidra::mcon $sa0_pad $m_pn x
     jidra::mcon $x4 $m_p x
     jidra::mcon $x0 $m_pn x
+    jidra::hwire metal1 $m_p $sa1_pad $x4 $m1
     jidra::hwire metal1 $m_pn $x0 $sa0_pad $m1
 
     # precharge gates, each up to the CLK track
@@ -94,14 +122,16 @@ proc jidra::sabl::core {xp wn wp} {
     dict set r sa0_pad $sa0_pad
     dict set r pc1_pad $pc1_pad
     dict set r pc0_pad $pc0_pad
-    dict set r nlo $nlo
+    dict set r nlo  $nlo
+    dict set r ntop $ntop
+    dict set r pstart $xp
     dict set r pend [lindex [dict get $cp box] 2]
     dict set r nend [lindex [dict get $cn box] 2]
     return $r
 }
 
 # T and F of the core down to contacts of the pull-down network: T on met1
-# at m_t (its li no higher than the track), F on met1 at m_f
+# at m_t, F on met1 at m_f, whose li rises to meet it
 proc jidra::sabl::sides {core tlist flist} {
     variable m_t
     variable m_f
@@ -138,21 +168,24 @@ proc jidra::sabl::clock {core x} {
 # Output inverters
 # ----------------------------------------------------------------------------
 
-# Y from P_N and Y_N from P, right of the core, their drains side by side.
-# Y's gate is joined to the SA0 gate (P_N) by poly; Y_N's gate takes P from
-# the P track.  Returns the x of the Y and Y_N walls and the right end.
-proc jidra::sabl::outputs {core wno wpo} {
-    variable m_p
-    variable m1
+# Y from P_N and Y_N from P, right of the core, their drains side by side
+# and joined nfet to pfet by met1, so that li can pass between the rows.
+# Y's gate is joined to the SA0 gate (P_N) by poly; Y_N's gate takes P by
+# li from the P wall.  SIZE holds wno and wpo.  Returns the x of the Y and
+# Y_N drains, the y of their pins and the right end.
+proc jidra::sabl::outputs {core size} {
     variable gap
+    variable li
 
+    dict with size {}
+    set kit [dict create anchor kit]
     set gyo [expr {[dict get $core pend] + $gap + 0.335}]
     set x   [expr {$gyo - 0.335}]
-    set ony [jidra::chain n $x $wno {VGND P_N Y}]
-    set opy [jidra::chain p $x $wpo {VPWR P_N Y}]
+    set ony [jidra::chain n $x $wno {VGND P_N Y} $kit]
+    set opy [jidra::chain p $x $wpo {VPWR P_N Y} $kit]
     set x   [expr {[lindex [dict get $ony box] 2] + $gap}]
-    set onn [jidra::chain n $x $wno {Y_N P VGND}]
-    set opn [jidra::chain p $x $wpo {Y_N P VPWR}]
+    set onn [jidra::chain n $x $wno {Y_N P VGND} $kit]
+    set opn [jidra::chain p $x $wpo {Y_N P VPWR} $kit]
 
     set xy   [jidra::at $ony c1]
     set xyn  [jidra::at $onn c0]
@@ -162,28 +195,37 @@ proc jidra::sabl::outputs {core wno wpo} {
     set plo  [lindex [jidra::contact_span $opy c0] 0]
     set nlo  [lindex [jidra::contact_span $ony c0] 0]
 
+    # band of the outputs
+    set y_path [expr {max($ntop, [dict get $core ntop]) + 0.15}]
+    set y_yn   [expr {$ntop + 0.275}]
+    if {$y_yn + 0.085 > $pbot - 0.235 + 1e-9} {
+        error "jidra: output band too narrow for the Y_N gate contact"
+    }
+
     # gates through both rows
     foreach g [list $gyo $gyno] {
         jidra::vwire poly $g [expr {$ntop + 0.13}] [expr {$pbot - 0.13}] 0.15
     }
 
-    # output walls and supplies
-    jidra::strip $xy  $nlo $plo
-    jidra::strip $xyn $nlo $plo
+    # drains joined on met1
+    foreach {x chain} [list $xy $ony $xyn $onn] {
+        jidra::mcon $x 0.60 y
+        jidra::mcon $x 2.15 y
+        jidra::vwire metal1 $x 0.60 2.15 0.23
+    }
+
+    # supplies
     jidra::strip [jidra::at $ony c0] 0.0 $nlo
     jidra::strip [jidra::at $onn c1] 0.0 $nlo
     jidra::strip [jidra::at $opy c0] $plo 2.72
     jidra::strip [jidra::at $opn c1] $plo 2.72
 
     # Y gate is P_N: poly from the SA0 gate
-    jidra::hwire poly 1.00 [dict get $core x3] $gyo 0.15
+    jidra::hwire poly $y_path [dict get $core x3] $gyo 0.15
 
-    # Y_N gate is P: met1 from the P track
-    set pad [expr {$gyno + 0.13}]
-    jidra::hwire poly $m_p $gyno $pad 0.15
-    jidra::pcon $pad $m_p y
-    jidra::mcon $pad $m_p x
-    jidra::hwire metal1 $m_p [dict get $core sa1_pad] $pad $m1
+    # Y_N gate is P: li from the P wall under the output drains
+    jidra::pcon $gyno $y_yn x
+    jidra::hwire locali $y_yn [dict get $core x4] $gyno $li
 
     return [dict create y $xy y_n $xyn end [lindex [dict get $onn box] 2]]
 }

@@ -15,22 +15,22 @@ MP_PC0 P    CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 MP_PC1 P_N  CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 
 * equaliser
-MN_EQ  T    VPWR F   VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
+MN_EQ  T    VPWR F   VNB sky130_fd_pr__nfet_01v8     w=0.42 l=1.00
 
 * pull-down network, decision tree on A then B
-MN_A   N1   A    Z   VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
-MN_AN  N0   A_N  Z   VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
+MN_A   N1   A    Z   VNB sky130_fd_pr__nfet_01v8     w=0.50 l=0.15
+MN_AN  N0   A_N  Z   VNB sky130_fd_pr__nfet_01v8     w=0.50 l=0.15
 MN_B1  T    B    N1  VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
 MN_BN1 F    B_N  N1  VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
 MN_B0  F    B    N0  VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
 MN_BN0 F    B_N  N0  VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
 
 * footer, two fingers
-MN_FT  Z    CLK  VGND VNB sky130_fd_pr__nfet_01v8    w=0.42 l=0.15 m=2
+MN_FT  Z    CLK  VGND VNB sky130_fd_pr__nfet_01v8    w=0.50 l=0.15 m=2
 
 * outputs
-MP_Y   Y    P_N  VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
-MN_Y   Y    P_N  VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
-MP_YN  Y_N  P    VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
-MN_YN  Y_N  P    VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
+MP_Y   Y    P_N  VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.00 l=0.15
+MN_Y   Y    P_N  VGND VNB sky130_fd_pr__nfet_01v8     w=0.65 l=0.15
+MP_YN  Y_N  P    VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.00 l=0.15
+MN_YN  Y_N  P    VGND VNB sky130_fd_pr__nfet_01v8     w=0.65 l=0.15
 .ENDS

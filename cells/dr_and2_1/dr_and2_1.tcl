@@ -6,10 +6,10 @@
 # Sizes and levels, um
 # ----------------------------------------------------------------------------
 
-set wn      0.42   ;# pull-down network, footer, sense amplifier, equaliser
-set wp      0.42   ;# sense amplifier and precharge pfets
-set wno     0.42   ;# output nfets
-set wpo     0.84   ;# output pfets
+set wa      0.50   ;# foot level: footer fingers, A and A_N
+set wb      0.42   ;# input B level
+set core_size {wn 0.42 ln 0.15 wp 0.42 leq 1.00}
+set out_size  {wno 0.65 wpo 1.00}
 
 # li levels over the pull-down network
 set l1      0.97
@@ -20,20 +20,21 @@ set l5      2.21
 set li      0.17
 set gap     $jidra::sabl::gap
 
-jidra::template dr_and2_1 20
+jidra::template dr_and2_1 21
 
 # ----------------------------------------------------------------------------
 # Pull-down network
 # ----------------------------------------------------------------------------
 
 # foot level: A_N and A branch from the two footer fingers
-set fa [jidra::chain n 0.14 $wn {N0 A_N Z CLK VGND CLK Z A N1}]
+set fa [jidra::chain n 0.14 $wa {N0 A_N Z CLK VGND CLK Z A N1}]
 set xa_end [lindex [dict get $fa box] 2]
 
 # input B level
-set fb [jidra::chain n [expr {$xa_end + $gap}] $wn {T B N1 B_N F B N0 B_N F}]
+set fb [jidra::chain n [expr {$xa_end + $gap}] $wb {T B N1 B_N F B N0 B_N F}]
 
-set gy  [expr {[lindex [dict get $fa box] 3] + [jidra::r endcap]}]
+set gya [expr {[lindex [dict get $fa box] 3] + [jidra::r endcap]}]
+set gyb [expr {[lindex [dict get $fb box] 3] + [jidra::r endcap]}]
 set nlo [lindex [jidra::contact_span $fa c0] 0]
 
 foreach k {c0 c1 c2 c3 c4} {
@@ -64,23 +65,23 @@ jidra::strip $xb(c3) $nlo $l2
 jidra::hwire locali $l2 $xa(c0) $xb(c3) $li
 
 # A_N and A
-jidra::gate_pad $ga(g1) $gy $l5 0 x
-jidra::gate_pad $ga(g4) $gy $l5 0 x
+jidra::gate_pad $ga(g1) $gya $l5 0 x
+jidra::gate_pad $ga(g4) $gya $l5 0 x
 
 # CLK bar over the footer
 set clk_x [expr {($ga(g2) + $ga(g3)) / 2.0}]
-jidra::vwire poly $ga(g2) $gy $l3 0.15
-jidra::vwire poly $ga(g3) $gy $l3 0.15
+jidra::vwire poly $ga(g2) $gya $l3 0.15
+jidra::vwire poly $ga(g3) $gya $l3 0.15
 jidra::hwire poly $l3 $ga(g2) $ga(g3) 0.15
 jidra::pcon $clk_x $l3 x
 jidra::strip $clk_x $l3 [expr {$jidra::sabl::m_clk + 0.085}]
 
 # B at l3, B_N at l5
-jidra::gate_pad $gb(g1) $gy $l3 0 x
-jidra::gate_pad $gb(g3) $gy $l3 0 x
+jidra::gate_pad $gb(g1) $gyb $l3 0 x
+jidra::gate_pad $gb(g3) $gyb $l3 0 x
 jidra::hwire locali $l3 $gb(g1) $gb(g3) $li
-jidra::gate_pad $gb(g2) $gy $l5 0 x
-jidra::gate_pad $gb(g4) $gy $l5 0 x
+jidra::gate_pad $gb(g2) $gyb $l5 0 x
+jidra::gate_pad $gb(g4) $gyb $l5 0 x
 jidra::hwire locali $l5 $gb(g2) $gb(g4) $li
 
 # ----------------------------------------------------------------------------
@@ -88,10 +89,10 @@ jidra::hwire locali $l5 $gb(g2) $gb(g4) $li
 # ----------------------------------------------------------------------------
 
 # the pfet row of the core clears the B_N pads
-set core [jidra::sabl::core [expr {$gb(g4) + 0.32}] $wn $wp]
+set core [jidra::sabl::core [expr {$gb(g4) + 0.32}] $core_size]
 jidra::sabl::sides $core [list $xb(c0)] [list $xb(c2) $xb(c4)]
 jidra::sabl::clock $core $clk_x
-set out [jidra::sabl::outputs $core $wno $wpo]
+set out [jidra::sabl::outputs $core $out_size]
 
 # ----------------------------------------------------------------------------
 # Pins
@@ -102,7 +103,7 @@ jidra::pin A   $ga(g4) $l5
 jidra::pin B   [expr {($gb(g1) + $gb(g3)) / 2.0}] $l3
 jidra::pin B_N [expr {($gb(g2) + $gb(g4)) / 2.0}] $l5
 jidra::pin CLK $clk_x $l3
-jidra::pin Y   [dict get $out y]   0.85 output
-jidra::pin Y_N [dict get $out y_n] 0.85 output
+jidra::pin Y   [dict get $out y]   0.45 output
+jidra::pin Y_N [dict get $out y_n] 0.45 output
 
 jidra::make_ports {A A_N B B_N CLK VGND VNB VPB VPWR Y Y_N}

@@ -1,0 +1,174 @@
+=====================================
+jidra design review: findings and fixes
+=====================================
+
+1. Findings of the first review
+===============================
+
+The plan was reviewed before any design work. The table below gives each
+finding with its failing case, its severity, the fix taken, and the test or
+run that covers it. Where that test is not built yet, the table says so, and
+the part stands as a row of ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 7 30 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - dr_maj3_1 with C still a spacer: a rail function written as a sum of
+       products, or as the inverse of the other rail, gives 1 where the
+       transistors give 0.
+     - high
+     - Each rail function in ``cells/table.tcl`` is the conduction condition
+       of its pull-down branch in rail pins. dr_and2_1 has
+       Y = CLK & A & B and Y_N = CLK & (A & B_N | A_N & (B | B_N)). The
+       signoff configuration sets ``legal`` to exclude only X = X_N = 1.
+     - ``tests/verilog.test`` 1.2 and 1.4 drive the generated dr_and2_1 model
+       through all nine states of its input pairs, spacers included, and 1.6
+       shows that the same bench fails a model whose false rail is the
+       inverse of the true one. Signoff's logic check, which compares the
+       transistors with these functions, does not run yet, because it needs
+       the Liberty of the characterisation issue (row ``jidra:logic``).
+   * - R2
+     - dr_enc_1 samples A at the rising edge, but a combinational model
+       Y = CLK & A hides sampling errors.
+     - high
+     - dr_enc_1 is a sampler in the cell table (next state A, Y = CLK & IQ,
+       Y_N = CLK & IQN), and its Verilog model is a posedge flip-flop.
+     - ``tests/verilog.test`` 1.3 and 1.4 show the model taking A at the
+       rising edge and holding it while CLK is high. Signoff's logic and
+       arcs checks wait for the Liberty (rows ``jidra:logic`` and
+       ``jidra:arcs``); the Icarus run of the routed block is not built yet
+       (row ``plan:test:icarus_rca8``).
+   * - R3
+     - The clock-tree tool takes no combinational CLK pin as a sink, so CLK
+       stays one unbuffered net.
+     - medium
+     - A tree of the kit's clock buffers written into the block netlist and
+       set dont_touch, its skew reported at every CLK pin.
+     - Not built yet: the routed-block run (row ``plan:block:rca8_exact``).
+   * - R4
+     - A pending row for an unbuilt item makes signoff fail.
+     - high
+     - Unbuilt items are rows keyed ``plan:KIND:NAME``.
+     - The CI signoff run of this landing, which ends in SIGNOFF OPEN with
+       the plan rows present.
+   * - R5
+     - A pull-down network in which A drives two gates and A_N one puts
+       unequal loads on the rails that drive it.
+     - high
+     - Every pull-down network is a decision tree. In dr_and2_1, A and A_N
+       each drive one gate and B and B_N two; the layout gives each pair the
+       same pads and li links of equal length (``cells/dr_and2_1``).
+     - The own check of rail pin capacitance within 2% in every Liberty file
+       is not written yet (row ``plan:check:rail_cap``); the balance check of
+       the routed block is not written yet (row ``plan:check:balance``).
+   * - R6
+     - A balance ratio of 1.10 lets a routed pair add more than the NED
+       ceiling.
+     - high
+     - The ratio is 1.03, set from the energy budget (``doc/spec.rst``,
+       section 5).
+     - Not built yet: the balance check and the energy bench on a routed bit
+       (rows ``plan:check:balance`` and ``plan:bench:routed_bit``).
+   * - R7
+     - dr_enc_1 with a static inverter has NED 0.23, because the inverter
+       charges from VPWR whenever A falls.
+     - medium
+     - dr_enc_1 has no static inverter. A is compared with a reference
+       branch whose gate is tied to VPWR (``doc/spec.rst``, section 3.3).
+     - Not built yet: the energy bench's NED row for dr_enc_1 (row
+       ``plan:bench:energy``). The schematic-level sizing figures are in the
+       spec.
+   * - R8
+     - Signoff's sample runs use tt_mm and drop a deck's own mc section, so
+       die-to-die columns would repeat the within-die figures.
+     - medium
+     - Die-to-die runs are made by the project's own script with section mc.
+     - Not built yet: the variation script and its test (row
+       ``plan:bench:variation``).
+   * - R9
+     - The dynamic bench judged the sources of the sense-amplifier nfets,
+       which never reach the target, and took its limit at ff.
+     - medium
+     - P, P_N and the output rails are judged, at every corner, and the least
+       figure is stated.
+     - Not built yet: the dynamic bench (row ``plan:bench:dynamic``).
+   * - R10
+     - A full grid with every side state and a long setup search takes over
+       60 minutes of CI on 2 cores.
+     - high
+     - Budgets are set by counted ngspice runs, several grid points per
+       transient, small constraint tables, one energy deck for all cells.
+     - The measured times of ``make`` and ``make check`` in the README;
+       the characterisation counts come with the characteriser.
+   * - R11
+     - Matched sketches already reach NED 0.051 at ss, and the peaks depend
+       on the previous vector.
+     - high
+     - None to the ceiling. The design (equaliser, input timing) is worked
+       until the cells meet it, and a miss is listed with its value.
+     - Not built yet: the energy bench's NED rows (row
+       ``plan:bench:energy``).
+   * - R12
+     - Eight mismatch samples cannot support the within-die gate.
+     - medium
+     - 32 within-die samples, statistic mean plus three sigma.
+     - Not built yet: the within-die row (row ``plan:bench:energy_wid``).
+   * - R13
+     - MRED divides by zero at a = b = 0.
+     - low
+     - MRED is taken over the pairs with a nonzero exact sum.
+     - Not built yet: the error model's test at a = b = 0 (row
+       ``plan:model:error``).
+
+2. Cases of the second review
+=============================
+
+A second reading of the plan and the specification raised the cases below.
+Each that held for the plan is entered here, with what was done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 55
+
+   * - Case
+     - What held
+     - What was done
+   * - 1
+     - The balance check compares only the two rails of one pair. Coupling
+       between rails of two pairs whose values differ charges from VPWR in
+       a data-dependent way (about 0.13 of a cycle's energy for 1 fF each
+       way), and shows X ^ W, which is the secret when X and W are shares.
+     - The rule is part of the balance check's row: each rail's coupling to
+       rails of other pairs is bounded within the routing share. The check is
+       a release 0.2 part and is not built yet (row ``plan:check:balance``).
+   * - 2
+     - dr_enc_1 decides by a strong branch beating a reference branch. A
+       mismatch sample in which the reference wins gives the same rail for
+       both values of A, which a NED row alone does not catch and would even
+       pass.
+     - dr_enc_1 is sized for a decision margin over its within-die spread,
+       measured at schematic level (``doc/spec.rst``, section 3.3). The
+       within-die energy row fails any sample with a wrong output pair, and a
+       decision-margin row at every corner is added to the benches; neither
+       bench is built yet (rows ``plan:bench:energy_wid`` and
+       ``plan:bench:enc_margin``).
+   * - 3
+     - The 0.05 NED ceiling was spent twice: 0.03 on routing by the balance
+       ratio and up to 0.05 on the cell by its own row.
+     - The cell's NED row is held to 0.02, the routing share to 0.03, and the
+       routed-bit energy bench to the whole 0.05 (``doc/spec.rst``,
+       section 5). The rows are not built yet (rows ``plan:bench:energy`` and
+       ``plan:bench:routed_bit``).
+   * - 4
+     - The NED rows named no output load, and a large load in the denominator
+       hides a cell's own imbalance.
+     - The NED rows are run at the least load of the Liberty grid and at
+       15 fF, and the worse is judged (``doc/spec.rst``, section 5). Not built
+       yet (row ``plan:bench:energy``).
