@@ -46,11 +46,10 @@ proc jidra::sabl::core {xp size} {
 
     # pfets: the VPWR region between the sense-amplifier pfets is stretched
     # to sit over T, EQ and F
-    set span [expr {$ln + 2 * 0.05 + 2 * 0.17 + 2 * 0.05 + $leq + 2 * $sp}]
-    set stretch [expr {($span - 0.42) / 2.0}]
+    set stretch [expr {($ln + 0.12 + $leq + 2 * $sp) / 2.0}]
+    set dl      [expr {$ln / 2.0 - 0.075}]
     set cp [jidra::chain p $xp $wp {VPWR CLK P_N P VPWR P_N P CLK VPWR} \
-        [dict create space [dict create 4 $stretch 5 $stretch] \
-                     length [dict create 2 $ln 3 $ln]]]
+        [dict create space [dict create 3 $dl 4 $stretch 5 $stretch 6 $dl]]]
     set x0 [jidra::at $cp c1]
     set cn [jidra::chain n [expr {$x0 - 0.125}] $wn {P_N P T VPWR F P_N P} \
         [dict create space [dict create 3 $sp 4 $sp] length $lengths]]
@@ -75,9 +74,13 @@ proc jidra::sabl::core {xp size} {
         error "jidra: core band too narrow for the P and P_N tracks (nfet top $ntop, pfet bottom $pbot)"
     }
 
-    # sense amplifier gates run from nfet to pfet
-    jidra::vwire poly $x1 $gy $py $ln
-    jidra::vwire poly $x3 $gy $py $ln
+    # sense amplifier gates run from nfet to pfet; the pfets keep the
+    # minimum length, so a longer nfet gate narrows above its end cap
+    foreach x [list $x1 $x3] {
+        jidra::vwire poly $x $gy $py 0.15
+        jidra::paint poly [expr {$x - $ln / 2.0}] [expr {$gy - 0.13}] \
+                          [expr {$x + $ln / 2.0}] [expr {$gy + 0.075}]
+    }
 
     # walls: P_N and P join their nfet and pfet drains
     jidra::strip $x0 $nlo $plo
