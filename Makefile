@@ -20,6 +20,9 @@ LAYOUT_SOURCES := layout/template.tcl layout/devices.tcl layout/sabl.tcl layout/
 
 .PHONY: all layouts views extracted update test check clean
 
+# a cell's sources sit in cells/CELL/CELL.*, so the stem appears twice
+.SECONDEXPANSION:
+
 # ----------------------------------------------------------------------------
 # Build
 # ----------------------------------------------------------------------------
@@ -33,14 +36,14 @@ views: $(LEF) $(VERILOG)
 extracted: $(EXTRACTED)
 
 # the driver writes mag, gds and lef together, or nothing
-build/gds/%.gds build/lef/%.lef: cells/%/%.tcl $(LAYOUT_SOURCES)
+build/gds/%.gds build/lef/%.lef: cells/$$*/$$*.tcl $(LAYOUT_SOURCES)
 	$(MAGIC) layout/build.tcl $* < /dev/null > build/$*.layout.log 2>&1 \
 	    || { tail -n 5 build/$*.layout.log; exit 1; }
 
 build/verilog/%.v: cells/table.tcl char/verilog.tcl
 	$(TCLSH) char/verilog.tcl cells/table.tcl build/verilog $*
 
-build/extracted/%.spice: build/gds/%.gds cells/%/%.cdl $(CONFIG)
+build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.cdl $(CONFIG)
 	signoff extract $(CONFIG) $*
 
 $(GDS) $(LEF): | build

@@ -20,7 +20,7 @@ set l5      2.21
 set li      0.17
 set gap     $jidra::sabl::gap
 
-jidra::template dr_enc_1 22
+jidra::template dr_enc_1 21
 
 # ----------------------------------------------------------------------------
 # Footer
