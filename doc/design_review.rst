@@ -82,9 +82,10 @@ the part stands as a row of ``signoff/pending``.
      - medium
      - dr_enc_1 has no static inverter. A is compared with a reference
        branch whose gate is tied to VPWR (``doc/spec.rst``, section 3.3).
-     - Not built yet: the energy bench's NED row for dr_enc_1 (row
-       ``plan:bench:energy``). The schematic-level sizing figures are in the
-       spec.
+     - The sign-off bench ``bench/enc_margin.sp`` shows that dr_enc_1 decides
+       correctly at tt, ss and ff, with its margin and its within-die spread
+       (``doc/spec.rst``, section 4.3). The energy bench's NED row for
+       dr_enc_1 is not built yet (row ``plan:bench:energy``).
    * - R8
      - Signoff's sample runs use tt_mm and drop a deck's own mc section, so
        die-to-die columns would repeat the within-die figures.
@@ -153,12 +154,14 @@ Each that held for the plan is entered here, with what was done.
        mismatch sample in which the reference wins gives the same rail for
        both values of A, which a NED row alone does not catch and would even
        pass.
-     - dr_enc_1 is sized for a decision margin over its within-die spread,
-       measured at schematic level (``doc/spec.rst``, section 3.3). The
-       within-die energy row fails any sample with a wrong output pair, and a
-       decision-margin row at every corner is added to the benches; neither
-       bench is built yet (rows ``plan:bench:energy_wid`` and
-       ``plan:bench:enc_margin``).
+     - dr_enc_1 was sized for its decision margin over the within-die spread.
+       The sign-off bench ``bench/enc_margin.sp`` now holds it to four rows:
+       a margin of at least 0.40 V at every corner, at least 5 sigma of 32
+       within-die samples at tt, and no wrong output pair at any corner or in
+       any sample (``doc/spec.rst``, section 5.2). On the extracted layout it
+       passes all four. The within-die energy row, which will also fail a
+       sample with a wrong output pair, is not built yet (row
+       ``plan:bench:energy_wid``).
    * - 3
      - The 0.05 NED ceiling was spent twice: 0.03 on routing by the balance
        ratio and up to 0.05 on the cell by its own row.
