@@ -1,0 +1,338 @@
+=========================
+jidra cell library: specification
+=========================
+
+1. Design
+=========
+
+jidra cells are dual-rail precharge gates in the sense-amplifier style (SABL)
+for SKY130. Every signal between cells is a return-to-zero pair (X, X_N). While
+CLK is low every cell precharges and both output rails are low (the spacer).
+While CLK is high every cell evaluates, and exactly one output rail rises once
+every input pair is valid. X = X_N = 1 is never legal. Inputs only rise while
+CLK is high, so cells cascade as in domino logic.
+
+Each output pair is made by one stage: a cross-coupled sense amplifier with
+nodes P and P_N, a precharge pfet on each node, an always-on equaliser between
+the sources T and F of the sense-amplifier nfets, a differential pull-down
+network (DPDN) between T, F and the foot node Z, a footer from Z to VGND
+gated by CLK, and an output inverter on each node (P_N drives Y, P drives
+Y_N). Every DPDN is a decision tree, so it is complete, fully connected and
+balanced: both rails of every input drive the same number of gates of the same
+size.
+
+2. Template
+===========
+
+The template matches sky130_fd_sc_hd, so wells, implants and rails continue
+across a junction with a kit cell. It is drawn by the Magic Tcl procedures of
+``layout/template.tcl``; its dimensions are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Value
+   * - Height
+     - 2.72 um
+   * - Site and width
+     - unithd, 0.46 um; every width is a whole number of sites
+   * - VGND rail
+     - met1 over li1, y from -0.24 to 0.24 um, with an mcon every site
+   * - VPWR rail
+     - met1 over li1, y from 2.48 to 2.96 um, with an mcon every site
+   * - nwell
+     - y from 1.305 to 2.91 um, x from -0.19 um to width + 0.19 um
+   * - nsdm and psdm
+     - full width, y from -0.19 to 1.015 um and from 1.355 to 2.91 um
+   * - hvtp
+     - full width, y from 1.25 to 2.72 um
+   * - areaid.standardc
+     - the whole cell, written by Magic for cells with standard-cell devices
+   * - Devices
+     - nfet_01v8 in the pwell, pfet_01v8_hvt in the nwell
+   * - Pins
+     - li1, labelled in the top cell; supplies VPWR, VGND, VPB and VNB
+   * - Taps
+     - none in the cell; sky130_fd_sc_hd__tapvpwrvgnd_1 in the rows
+
+The implants and hvtp are written as Magic mask hints, so that they reach the
+cell edge as the kit's do. Diffusion keeps at least 0.14 um from the cell
+edge and the poly-contact implant at least 0.27 um, which the tap cell and the
+kit's cells require at a junction. The true and complement pins of every pair are drawn next to
+each other.
+
+The nfet row holds contacts from y = 0.335 um with li extending 0.08 um along
+y, so that signal li clears the VGND rail; the output inverters use the kit's
+rows (nfet from y = 0.235 um, pfet to y = 2.485 um) with li extending along
+x. Above the pull-down network, where there is no pfet, li runs in levels at
+y = 0.97, 1.31, 1.65 and 2.21 um. Inside a stage, met1 runs on the tracks
+given in the table below; every other met1 track is left to the router.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - met1 track y (um)
+   * - T
+     - 0.51
+   * - F
+     - 0.85
+   * - P
+     - 1.26
+   * - P_N
+     - 1.70
+   * - CLK
+     - 2.21
+
+3. Cells
+========
+
+3.1 Pins and functions
+----------------------
+
+The cells of this landing are given in the table below. Each rail function is
+the conduction condition of its DPDN branch in rail pins, written once in
+``cells/table.tcl``, from which the Verilog models are generated. The
+schematics (``cells/CELL/CELL.cdl``) are written apart from that table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Inputs
+     - Y
+     - Y_N
+   * - dr_and2_1
+     - A, A_N, B, B_N, CLK
+     - CLK & A & B
+     - CLK & (A & B_N | A_N & (B | B_N))
+   * - dr_enc_1
+     - A (single rail), CLK
+     - CLK & IQ
+     - CLK & IQN
+
+dr_enc_1 is a flip-flop: IQ takes A at the rising edge of CLK and holds it
+while CLK is high. It has no static inverter. A drives the true side through
+MN_A; the false side has a reference branch MN_REF, whose gate is tied to
+VPWR, of about a third of MN_A's strength. With A = 1 the true side wins; with
+A = 0 only the reference conducts.
+
+3.2 dr_and2_1
+-------------
+
+The DPDN is the decision tree on A, then B: Z feeds A to N1 and A_N to N0;
+N1 feeds B to T and B_N to F; N0 feeds B and B_N, both to F. The devices and
+their sizes are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - W (um)
+     - L (um)
+     - Fingers
+   * - MN_A, MN_AN
+     - 0.50
+     - 0.15
+     - 1
+   * - MN_B1, MN_BN1, MN_B0, MN_BN0
+     - 0.42
+     - 0.15
+     - 1
+   * - MN_FT (footer)
+     - 0.50
+     - 0.15
+     - 2
+   * - MN_SA0, MN_SA1
+     - 0.42
+     - 0.15
+     - 1
+   * - MN_EQ (equaliser)
+     - 0.42
+     - 1.00
+     - 1
+   * - MP_SA0, MP_SA1, MP_PC0, MP_PC1
+     - 0.42
+     - 0.15
+     - 1
+   * - MN_Y, MN_YN
+     - 0.65
+     - 0.15
+     - 1
+   * - MP_Y, MP_YN
+     - 1.00
+     - 0.15
+     - 1
+
+3.3 dr_enc_1
+------------
+
+The devices of dr_enc_1 and their sizes are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - W (um)
+     - L (um)
+     - Fingers
+   * - MN_A
+     - 0.42
+     - 0.15
+     - 1
+   * - MN_REF
+     - 0.42
+     - 1.00
+     - 1
+   * - MN_FT (footer)
+     - 0.50
+     - 0.15
+     - 4
+   * - MN_SA0, MN_SA1
+     - 0.65
+     - 0.23
+     - 1
+   * - MN_EQ (equaliser)
+     - 0.65
+     - 0.75
+     - 1
+   * - MP_SA0, MP_SA1, MP_PC0, MP_PC1
+     - 0.42
+     - 0.15
+     - 1
+   * - MN_Y, MN_YN
+     - 0.65
+     - 0.15
+     - 1
+   * - MP_Y, MP_YN
+     - 1.00
+     - 0.15
+     - 1
+
+4. Sizing
+=========
+
+4.1 Rule
+--------
+
+Devices that must match have equal W, L, finger count and orientation: the two
+halves of the sense amplifier, the precharge pair, the two output inverters
+and mirrored DPDN branches. L is at least 0.15 um, W at least 0.36 um for
+nfets and 0.42 um for pfets, and a single nfet finger is at most 0.69 um wide
+in the template's nfet row. The sense-amplifier devices are sized up until
+the mean plus three standard deviations of NED over the 32 within-die samples
+at tt stays below 80% of the cell's NED limit (section 5.1). Until the energy
+bench exists, the sizes rest on the schematic study described below, and the
+check of this rule on the extracted cells waits for that bench.
+
+4.2 Why these sizes
+-------------------
+
+The sizes were chosen by a schematic-level study in ngspice at tt, ss and ff
+(netlists with the kit's diffusion areas and no wiring, 5 fF on each output,
+CLK period 4 ns).
+
+For dr_and2_1 every DPDN and sense-amplifier device is at the minimum width.
+The equaliser is long (L = 1.00 um): with a short one, every candidate of the
+study gave a wrong output when A arrived 0.5 ns after B, because the inner
+nodes, left below ground by the previous cycle, pulled one sense node down
+early and the equaliser then let the wrong side discharge. The foot level
+(MN_A, MN_AN and the two footer fingers) is 0.50 um wide, because it shares
+one diffusion with the footer, whose width sets the speed of evaluation. The
+output inverters follow the output stage of sky130_fd_sc_hd__and2_1.
+
+For dr_enc_1 the decision is the design problem. A reference of about half
+the strength of MN_A, the first sketch, put the trip level of A within 0.2 V
+of VPWR and gave wrong outputs under mismatch, because T, F and Z are
+precharged to 1.0 to 1.4 V and MN_A then has little gate drive. MN_REF has the
+same W as MN_A and a longer L, a third of its current, so that both sides of
+the sense amplifier see the same drain junction. The offset of the
+sense-amplifier nfets dominated the trip spread at 0.42/0.15; the study's
+choice of 1.00/0.15 cannot be drawn as one finger in the nfet row, so the
+layout uses 0.65/0.23, the same gate area and so the same mismatch. The
+equaliser is the study's 0.42/0.50 scaled to the row's width, 0.65/0.75.
+
+4.3 Figures
+-----------
+
+The decision of dr_enc_1 on its extracted layout is given in the table below
+(``bench/enc_margin.sp`` in ``signoff run signoff/jidra.toml``, one run per
+corner and 32 within-die samples at tt). The margin is VPWR less the lowest
+high level of A that still gives Y.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Trip level (V)
+     - Margin (V)
+     - Wrong outputs in 11 cycles
+   * - tt
+     - 1.174
+     - 0.626
+     - 0
+   * - ss
+     - 1.119
+     - 0.481
+     - 0
+   * - ff
+     - 1.245
+     - 0.705
+     - 0
+   * - tt, 32 within-die samples
+     - 1.062 to 1.378, sigma 0.077
+     - sigma / mean 0.127 (7.9 sigma)
+     - 0 in every sample
+
+5. Limits
+=========
+
+5.1 Energy balance
+------------------
+
+NED, the energy per cycle's (max - min) / max over every ordered pair of input
+vectors, is held to a ceiling of 0.05 for one routed bit. The ceiling is
+shared: 0.03 goes to routing and 0.02 to the cell. A cell's NED rows are held
+to 0.02 at every corner, and are judged at the least output load of the
+Liberty grid and at 15 fF on each rail, the worse of the two. The energy bench
+on one extracted routed bit is held to 0.05.
+
+The routing share follows from the balance ratio of 1.03: the ratio of the
+larger to the smaller total capacitance of the two rails of every routed
+pair. A ratio r on a rail of capacitance C adds about (r - 1) C VPWR^2 to one
+of the driving cell's cycles, which is 0.03 of its energy per cycle for
+C = 15 fF. The same check bounds each rail's coupling to rails of other pairs
+within that share, because coupling between pairs whose values differ draws
+charge that depends on both.
+
+5.2 Decision of dr_enc_1
+------------------------
+
+dr_enc_1 must decide correctly on every one of thousands of encoders on a
+chip. Its rows are given in the table below; the bench is
+``bench/enc_margin.sp``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Where
+   * - enc_margin
+     - margin at least 0.40 V
+     - tt, ss, ff
+   * - enc_margin_sigma
+     - sigma / mean of the margin at most 0.20, that is at least 5 sigma
+     - 32 within-die samples at tt
+   * - enc_wrong
+     - no wrong output pair in the 11-cycle sequence
+     - tt, ss, ff
+   * - enc_wrong_mismatch
+     - no wrong output pair in any sample
+     - 32 within-die samples at tt
+
+Mismatch is sampled at tt only, where signoff samples it. Five sigma gives
+about 3 wrong encoders in 10 million. The margin of 0.40 V at every corner
+stands in for the spread at ss and ff, where no samples are drawn; it is above
+five times the within-die sigma measured at tt.
