@@ -104,10 +104,16 @@ proc jidra::sabl::core {xp size} {
     jidra::hwire poly $m_pn $sa0_pad $x3 0.15
     jidra::pcon $sa0_pad $m_pn y
     jidra::mcon $sa0_pad $m_pn x
-    jidra::mcon $x4 $m_p x
-    jidra::mcon $x0 $m_pn x
-    jidra::hwire metal1 $m_p $sa1_pad $x4 $m1
-    jidra::hwire metal1 $m_pn $x0 $sa0_pad $m1
+    # the wall contacts step 0.10 um inwards on li tabs, away from the
+    # CLK drops beside the walls, so that P and P_N see CLK alike
+    set x0m [expr {$x0 + 0.10}]
+    set x4m [expr {$x4 - 0.10}]
+    jidra::hwire locali $m_p  $x4m $x4 0.17
+    jidra::hwire locali $m_pn $x0 $x0m 0.17
+    jidra::mcon $x4m $m_p x
+    jidra::mcon $x0m $m_pn x
+    jidra::hwire metal1 $m_p $sa1_pad $x4m $m1
+    jidra::hwire metal1 $m_pn $x0m $sa0_pad $m1
 
     # precharge gates, each up to the CLK track
     set pc1_pad [expr {[jidra::at $cp g1] - 0.21}]
@@ -116,7 +122,7 @@ proc jidra::sabl::core {xp size} {
     foreach {g pad} [list [jidra::at $cp g1] $pc1_pad [jidra::at $cp g4] $pc0_pad] {
         jidra::vwire poly $g $py $pc_y 0.15
         jidra::hwire poly $pc_y $g $pad 0.15
-        jidra::pcon $pad $pc_y y
+        jidra::pcon $pad $pc_y x
         jidra::mcon $pad [expr {$pc_y + 0.05}] y
         jidra::vwire metal1 $pad [expr {$pc_y + 0.05}] $m_clk 0.23
     }

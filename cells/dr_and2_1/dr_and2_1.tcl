@@ -15,12 +15,11 @@ set out_size  {wno 0.65 wpo 1.00}
 set l1      0.97
 set l2      1.31
 set l3      1.65
-set l5      2.21
 
 set li      0.17
 set gap     $jidra::sabl::gap
 
-jidra::template dr_and2_1 22
+jidra::template dr_and2_1 23
 
 # ----------------------------------------------------------------------------
 # Pull-down network
@@ -29,19 +28,22 @@ jidra::template dr_and2_1 22
 # footer, two fingers
 set f0 [jidra::chain n 0.14 $wa {Z CLK VGND CLK Z}]
 
-# foot level: A_N and A branch from Z, their gates side by side
+# foot level: A and A_N branch from Z, their gates side by side
 set x  [expr {[lindex [dict get $f0 box] 2] + $gap}]
-set fa [jidra::chain n $x $wa {N0 A_N Z A N1}]
+set fa [jidra::chain n $x $wa {N1 A Z A_N N0}]
 
-# input B level
+# input B level, ordered B_N B_N B B so that each rail's two gates are
+# neighbours: N1 -B_N- F' -B_N- N0 -B- F, then T -B- N1
 set x  [expr {[lindex [dict get $fa box] 2] + $gap}]
-set fb [jidra::chain n $x $wb {T B N1 B_N F B N0 B_N F}]
+set fb [jidra::chain n $x $wb {N1 B_N F B_N N0 B F}]
+set x  [expr {[lindex [dict get $fb box] 2] + $gap}]
+set ft [jidra::chain n $x $wb {T B N1}]
 
 set gya [expr {[lindex [dict get $fa box] 3] + [jidra::r endcap]}]
 set gyb [expr {[lindex [dict get $fb box] 3] + [jidra::r endcap]}]
 set nlo [lindex [jidra::contact_span $fa c0] 0]
 
-foreach chain {f0 fa fb} {
+foreach chain {f0 fa fb ft} {
     foreach k {c0 c1 c2 c3 c4 g1 g2 g3 g4} {
         if {[dict exists [set $chain] $k]} {
             set at($chain.$k) [jidra::at [set $chain] $k]
@@ -52,24 +54,26 @@ foreach chain {f0 fa fb} {
 # footer source
 jidra::strip $at(f0.c1) 0.0 $nlo
 
-# Z on met1 under the foot level's links
-foreach x [list $at(f0.c0) $at(f0.c2) $at(fa.c1)] {
+# Z and N0 on the low met1 track, each in its own stretch; the two
+# contacts where the stretches meet move 0.03 um apart on li tabs
+set m_low $jidra::sabl::m_t
+foreach x [list $at(f0.c0) $at(f0.c2) $at(fa.c1) $at(fa.c2) $at(fb.c2)] {
     jidra::strip $x $nlo 0.595
-    jidra::mcon $x $jidra::sabl::m_t x
 }
-jidra::hwire metal1 $jidra::sabl::m_t $at(f0.c0) $at(fa.c1) $jidra::sabl::m1
+foreach {x dx} [list $at(f0.c0) 0 $at(f0.c2) 0 $at(fa.c1) -0.03 $at(fa.c2) 0.03 $at(fb.c2) 0] {
+    jidra::square locali [expr {$x + $dx}] $m_low 0.17 0.17
+    jidra::mcon [expr {$x + $dx}] $m_low x
+}
+jidra::hwire metal1 $m_low $at(f0.c0) $at(fa.c1) $jidra::sabl::m1
+jidra::hwire metal1 $m_low $at(fa.c2) $at(fb.c2) $jidra::sabl::m1
 
-# N1 link
-jidra::strip $at(fa.c2) $nlo $l1
-jidra::strip $at(fb.c1) $nlo $l1
-jidra::hwire locali $l1 $at(fa.c2) $at(fb.c1) $li
+# N1 on li over the whole network
+foreach x [list $at(fa.c0) $at(fb.c0) $at(ft.c1)] {
+    jidra::strip $x $nlo $l2
+}
+jidra::hwire locali $l2 $at(fa.c0) $at(ft.c1) $li
 
-# N0 link
-jidra::strip $at(fa.c0) $nlo $l2
-jidra::strip $at(fb.c3) $nlo $l2
-jidra::hwire locali $l2 $at(fa.c0) $at(fb.c3) $li
-
-# A_N and A, pads pushed apart to share one level
+# A and A_N, pads pushed apart to share one level
 jidra::gate_pad $at(fa.g1) $gya $l3 -0.10 x
 jidra::gate_pad $at(fa.g2) $gya $l3  0.10 x
 
@@ -81,21 +85,29 @@ jidra::hwire poly $l3 $at(f0.g1) $at(f0.g2) 0.15
 jidra::pcon $clk_x $l3 x
 jidra::strip $clk_x $l3 [expr {$jidra::sabl::m_clk + 0.085}]
 
-# B at l3, B_N at l5
-jidra::gate_pad $at(fb.g1) $gyb $l3 0 x
-jidra::gate_pad $at(fb.g3) $gyb $l3 0 x
-jidra::hwire locali $l3 $at(fb.g1) $at(fb.g3) $li
-jidra::gate_pad $at(fb.g2) $gyb $l5 0 x
-jidra::gate_pad $at(fb.g4) $gyb $l5 0 x
-jidra::hwire locali $l5 $at(fb.g2) $at(fb.g4) $li
+# B_N bar over F' and B bar over the break, both at l3; the B_N bar is
+# the shorter, so a stub above its contact gives it the same poly length
+set bn_x $at(fb.c1)
+set b_x  [expr {($at(fb.g3) + $at(ft.g1)) / 2.0}]
+foreach g [list $at(fb.g1) $at(fb.g2) $at(fb.g3) $at(ft.g1)] {
+    jidra::vwire poly $g $gyb $l3 0.15
+}
+jidra::hwire poly $l3 $at(fb.g1) $at(fb.g2) 0.15
+jidra::hwire poly $l3 $at(fb.g3) $at(ft.g1) 0.15
+set extra [expr {($at(ft.g1) - $at(fb.g3)) - ($at(fb.g2) - $at(fb.g1))}]
+jidra::vwire poly $bn_x $l3 [expr {$l3 + $extra}] 0.15
+jidra::pcon $bn_x $l3 x
+jidra::pcon $b_x  $l3 x
 
 # ----------------------------------------------------------------------------
 # Sense amplifier and outputs
 # ----------------------------------------------------------------------------
 
 # the pfet row of the core clears the B_N pads
-set core [jidra::sabl::core [expr {$at(fb.g4) + 0.32}] $core_size]
-jidra::sabl::sides $core [list $at(fb.c0)] [list $at(fb.c2) $at(fb.c4)]
+# the core's pfet row starts where the CLK pad of its first precharge gate
+# clears the B gate
+set core [jidra::sabl::core [expr {[lindex [dict get $ft box] 2] - 0.04}] $core_size]
+jidra::sabl::sides $core [list $at(ft.c0)] [list $at(fb.c1) $at(fb.c3)]
 jidra::sabl::clock $core $clk_x
 set out [jidra::sabl::outputs $core $out_size]
 
@@ -103,10 +115,10 @@ set out [jidra::sabl::outputs $core $out_size]
 # Pins
 # ----------------------------------------------------------------------------
 
-jidra::pin A_N [expr {$at(fa.g1) - 0.10}] $l3
-jidra::pin A   [expr {$at(fa.g2) + 0.10}] $l3
-jidra::pin B   [expr {($at(fb.g1) + $at(fb.g3)) / 2.0}] $l3
-jidra::pin B_N [expr {($at(fb.g2) + $at(fb.g4)) / 2.0}] $l5
+jidra::pin A   [expr {$at(fa.g1) - 0.10}] $l3
+jidra::pin A_N [expr {$at(fa.g2) + 0.10}] $l3
+jidra::pin B   $b_x  $l3
+jidra::pin B_N $bn_x $l3
 jidra::pin CLK $clk_x $l3
 jidra::pin Y   [dict get $out y]   0.45 output
 jidra::pin Y_N [dict get $out y_n] 0.45 output
