@@ -5,9 +5,9 @@ jidra design review: findings and fixes
 1. Findings of the first review
 ===============================
 
-The plan was reviewed before any design work. The table below gives each
-finding with its failing case, its severity, the fix taken, and the test or
-run that covers it. Where that test is not built yet, the table says so, and
+The design review of the architecture lists thirteen findings, R1 to R13.
+The table below gives each with its failing case, its severity, the fix taken,
+and the test or run that covers it. Where that test is not built yet, the table says so, and
 the part stands as a row of ``signoff/pending``.
 
 .. list-table::
@@ -63,8 +63,9 @@ the part stands as a row of ``signoff/pending``.
        unequal loads on the rails that drive it.
      - high
      - Every pull-down network is a decision tree. In dr_and2_1, A and A_N
-       each drive one gate and B and B_N two; the layout gives each pair the
-       same pads and li links of equal length (``cells/dr_and2_1``).
+       each drive one gate and B and B_N two. In the layout each rail's gates
+       are neighbours joined by one poly bar at the same height as its
+       partner's, with equal poly length (``cells/dr_and2_1``).
      - The own check of rail pin capacitance within 2% in every Liberty file
        is not written yet (row ``plan:check:rail_cap``); the balance check of
        the routed block is not written yet (row ``plan:check:balance``).

@@ -122,8 +122,12 @@ A = 0 only the reference conducts.
 -------------
 
 The DPDN is the decision tree on A, then B: Z feeds A to N1 and A_N to N0;
-N1 feeds B to T and B_N to F; N0 feeds B and B_N, both to F. The devices and
-their sizes are given in the table below.
+N1 feeds B to T and B_N to F; N0 feeds B and B_N, both to F. In the layout
+the footer, the A level and the B level are separate diffusions, and the B
+level is ordered B_N, B_N, B, B, so that the two gates of each B rail are
+neighbours joined by one poly bar; the bars of B and B_N sit at the same
+height and have the same poly length. The devices and their sizes are given
+in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -231,7 +235,9 @@ check of this rule on the extracted cells waits for that bench.
 
 The sizes were chosen by a schematic-level study in ngspice at tt, ss and ff
 (netlists with the kit's diffusion areas and no wiring, 5 fF on each output,
-CLK period 4 ns).
+CLK period 4 ns). The figures of this section come from that study, whose
+decks are not part of the repository; the figures of section 4.3 come from
+the extracted layout.
 
 For dr_and2_1 every DPDN and sense-amplifier device is at the minimum width.
 The equaliser is long (L = 1.00 um): with a short one, every candidate of the
@@ -269,21 +275,25 @@ high level of A that still gives Y.
      - Margin (V)
      - Wrong outputs in 11 cycles
    * - tt
-     - 1.174
-     - 0.626
+     - 1.171
+     - 0.629
      - 0
    * - ss
-     - 1.119
-     - 0.481
+     - 1.116
+     - 0.484
      - 0
    * - ff
-     - 1.245
-     - 0.705
+     - 1.242
+     - 0.708
      - 0
    * - tt, 32 within-die samples
-     - 1.062 to 1.378, sigma 0.077
-     - sigma / mean 0.127 (7.9 sigma)
+     - 1.058 to 1.371, mean 1.188, sigma 0.076
+     - sigma / mean 0.125 (8.0 sigma)
      - 0 in every sample
+
+The bench's search and its count of wrong outputs are tested on behavioural
+encoders with a known decision level (``tests/bench.test``): an encoder that
+decides at 1.0 V gives a trip level within the 3.5 mV step of the search.
 
 5. Limits
 =========

@@ -72,7 +72,7 @@ drawn cell boxes of `signoff run signoff/jidra.toml` (figure `CELL.area_um2`).
 
 | cell | function | sites | area (um2) | kit anchor | anchor area (um2) |
 |---|---|---|---|---|---|
-| dr_and2_1 | Y = A & B, dual rail | 22 | 27.53 | and2_1 + nand2_1 | 10.0 |
+| dr_and2_1 | Y = A & B, dual rail | 23 | 28.78 | and2_1 + nand2_1 | 10.0 |
 | dr_enc_1 | A sampled at the rising edge of CLK, to dual rail | 21 | 26.28 | none in the plan | |
 
 ## Measured times
