@@ -74,7 +74,7 @@ given in the table below; every other met1 track is left to the router.
 
    * - Net
      - met1 track y (um)
-   * - T
+   * - T; over the pull-down network of dr_and2_1 also Z and N0
      - 0.51
    * - F
      - 0.85
@@ -306,7 +306,7 @@ vectors, is held to a ceiling of 0.05 for one routed bit. The ceiling is
 shared: 0.03 goes to routing and 0.02 to the cell. A cell's NED rows are held
 to 0.02 at every corner, and are judged at the least output load of the
 Liberty grid and at 15 fF on each rail, the worse of the two. The energy bench
-on one extracted routed bit is held to 0.05.
+on one extracted routed bit is held to the whole ceiling.
 
 The routing share follows from the balance ratio of 1.03: the ratio of the
 larger to the smaller total capacitance of the two rails of every routed
