@@ -77,14 +77,14 @@ drawn cell boxes of `signoff run signoff/jidra.toml` (figure `CELL.area_um2`).
 
 ## Measured times
 
-The times below were measured on this machine, which has 8 cores, from a clean
-`build/`. The 2-core figures were taken with the same commands under
-`taskset -c 0,1`.
+The times below were measured on this machine, which has 8 cores, in a fresh
+clone: `time make` from an empty `build/`, then `time make check`. The 2-core
+figures come from the same commands under `taskset -c 0,1`.
 
 | command | 8 cores | 2 cores |
 |---|---|---|
-| `make` | 4 s | not measured |
-| `make check` | 45 s | 91 s |
+| `make` | 3 s | 3 s |
+| `make check`, after `make` | 31 s | 88 s |
 
 Most of `make check` is the sign-off run; its decision-margin bench runs 35
 ngspice processes (3 corners and 32 mismatch samples at tt).
