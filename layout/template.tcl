@@ -85,7 +85,7 @@ proc jidra::template {name sites} {
     paint nwell -0.19 1.305 [expr {$w + 0.19}] 2.91
     paint pwell 0 -0.085 $w 1.015
 
-    # supply labels, as in hd
+    # supply labels
     label_port VGND metal1 0 -0.24 $w 0.24 ground bidirectional
     label_port VPWR metal1 0 2.48 $w 2.96 power bidirectional
     label_port VNB  pwell 0.145 0.30 0.315 0.47 ground bidirectional
