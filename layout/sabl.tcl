@@ -25,7 +25,8 @@ namespace eval jidra::sabl {
 # row starts at XP and the nfet row is placed under it:
 #   P_N | SA1 (P) | T | EQ (VPWR) | F | SA0 (P_N) | P
 # with the walls P_N and P at the ends.  The gates of SA1 and SA0 run up
-# into the pfets.  Returns the x positions and the band levels used.
+# into the pfets.  Returns the x positions, the pad positions and the top
+# of the nfet row.
 proc jidra::sabl::core {xp size} {
     variable m_p
     variable m_pn
@@ -104,8 +105,9 @@ proc jidra::sabl::core {xp size} {
     jidra::hwire poly $m_pn $sa0_pad $x3 0.15
     jidra::pcon $sa0_pad $m_pn y
     jidra::mcon $sa0_pad $m_pn x
-    # the wall contacts step 0.10 um inwards on li tabs, away from the
-    # CLK drops beside the walls, so that P and P_N see CLK alike
+
+    # the wall contacts step 0.10 um inwards on li tabs, further from the
+    # CLK drops beside the walls
     set x0m [expr {$x0 + 0.10}]
     set x4m [expr {$x4 - 0.10}]
     jidra::hwire locali $m_p  $x4m $x4 0.17
