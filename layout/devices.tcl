@@ -161,8 +161,6 @@ proc jidra::chain {row x0 w items {opts {}}} {
         paint poly [expr {$gx - $h}] [expr {$y1 - [r endcap]}] [expr {$gx + $h}] $y1
         paint poly [expr {$gx - $h}] $y2 [expr {$gx + $h}] [expr {$y2 + [r endcap]}]
     }
-    set lo [expr {[tcl::mathfunc::min {*}$cy] - $licon / 2.0}]
-    set hi [expr {[tcl::mathfunc::max {*}$cy] + $licon / 2.0}]
     for {set i 0} {$i < $count} {incr i 2} {
         set cx [dict get $result c[expr {$i / 2}]]
         if {$cx eq ""} {
@@ -171,14 +169,7 @@ proc jidra::chain {row x0 w items {opts {}}} {
         foreach yc $cy {
             square $contact $cx $yc $licon $licon
         }
-        set net [lindex $items $i]
-        if {$anchor eq "kit" && $net ni {VGND VPWR}} {
-            paint locali [expr {$cx - $licon / 2.0 - [r li_ext]}] [expr {$lo - 0.04}] \
-                         [expr {$cx + $licon / 2.0 + [r li_ext]}] [expr {$hi + 0.04}]
-        } else {
-            paint locali [expr {$cx - $licon / 2.0}] [expr {$lo - [r li_ext]}] \
-                         [expr {$cx + $licon / 2.0}] [expr {$hi + [r li_ext]}]
-        }
+        paint locali {*}[contact_li $result c[expr {$i / 2}]]
     }
     return $result
 }
@@ -192,17 +183,28 @@ proc jidra::at {chain key} {
     return $x
 }
 
-# li extent of contact KEY, as {bottom top}
-proc jidra::contact_span {chain key} {
-    set cy [dict get $chain cy]
-    set half [expr {[r licon] / 2.0 + [r li_ext]}]
-    set net [lindex [dict get $chain nets] [expr {2 * [string range $key 1 end]}]]
+# li over contact KEY (c0, c1, ...) as x1 y1 x2 y2.  li must overlap a
+# contact by 0.08 on two opposite sides: along y as a rule, along x for the
+# signal contacts of a kit-anchored chain, whose li keeps 0.04 along y.
+proc jidra::contact_li {chain key} {
+    set cx   [at $chain $key]
+    set cy   [dict get $chain cy]
+    set half [expr {[r licon] / 2.0}]
+    set net  [lindex [dict get $chain nets] [expr {2 * [string range $key 1 end]}]]
+    set lo   [expr {[tcl::mathfunc::min {*}$cy] - $half}]
+    set hi   [expr {[tcl::mathfunc::max {*}$cy] + $half}]
     if {[dict get $chain anchor] eq "kit" && $net ni {VGND VPWR}} {
-        set half [expr {[r licon] / 2.0 + 0.04}]
+        return [list [expr {$cx - $half - [r li_ext]}] [expr {$lo - 0.04}] \
+                     [expr {$cx + $half + [r li_ext]}] [expr {$hi + 0.04}]]
     }
-    set a [expr {[tcl::mathfunc::min {*}$cy] - $half}]
-    set b [expr {[tcl::mathfunc::max {*}$cy] + $half}]
-    return [list $a $b]
+    return [list [expr {$cx - $half}] [expr {$lo - [r li_ext]}] \
+                 [expr {$cx + $half}] [expr {$hi + [r li_ext]}]]
+}
+
+# li extent of contact KEY along y, as {bottom top}
+proc jidra::contact_span {chain key} {
+    lassign [contact_li $chain $key] x1 y1 x2 y2
+    return [list $y1 $y2]
 }
 
 # ----------------------------------------------------------------------------

@@ -68,10 +68,10 @@ proc jidra::sabl::core {xp size} {
     set nlo  [lindex [jidra::contact_span $cn c0] 0]
     set plo  [lindex [jidra::contact_span $cp c0] 0]
 
-    # band levels: a poly contact keeps 0.19 from ndiff and 0.235 from pdiff
+    # band: a poly contact keeps 0.19 from ndiff and 0.235 from pdiff, so
+    # the equaliser's pad sits just above the nfets, under the P track
     set y_eq [expr {$ntop + 0.275}]
-    set y_p  [expr {max($m_p, $y_eq)}]
-    if {$y_p > $m_p + 1e-9 || $pbot - 0.32 < $m_pn - 1e-9} {
+    if {$y_eq > $m_p + 1e-9 || $pbot - 0.32 < $m_pn - 1e-9} {
         error "jidra: core band too narrow for the P and P_N tracks (nfet top $ntop, pfet bottom $pbot)"
     }
 
@@ -151,7 +151,7 @@ proc jidra::sabl::sides {core tlist flist} {
 
     set xs {}
     foreach x [concat [dict get $core xt] $tlist] {
-        jidra::strip $x $nlo 0.595
+        jidra::strip $x $nlo [expr {$m_t + 0.085}]
         jidra::mcon $x $m_t x
         lappend xs $x
     }
@@ -159,15 +159,26 @@ proc jidra::sabl::sides {core tlist flist} {
 
     set xs {}
     foreach x [concat [dict get $core xf] $flist] {
-        jidra::strip $x $nlo 0.935
+        jidra::strip $x $nlo [expr {$m_f + 0.085}]
         jidra::mcon $x $m_f x
         lappend xs $x
     }
     jidra::hwire metal1 $m_f [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $m1
 }
 
-# CLK met1 from a li riser at X (which the cell draws up to the track) to
-# both precharge pads
+# CLK bar joining footer GATES (x centres, gate ends at GY) at height Y,
+# with its contact at X and a li riser from there up to the CLK track
+proc jidra::sabl::clock_bar {gates gy x y} {
+    variable m_clk
+    foreach g $gates {
+        jidra::vwire poly $g $gy $y 0.15
+    }
+    jidra::hwire poly $y [tcl::mathfunc::min {*}$gates] [tcl::mathfunc::max {*}$gates] 0.15
+    jidra::pcon $x $y x
+    jidra::strip $x $y [expr {$m_clk + 0.085}]
+}
+
+# CLK met1 from the riser of the CLK bar at X to both precharge pads
 proc jidra::sabl::clock {core x} {
     variable m_clk
     variable m1
@@ -183,7 +194,7 @@ proc jidra::sabl::clock {core x} {
 # and joined nfet to pfet by met1, so that li can pass between the rows.
 # Y's gate is joined to the SA0 gate (P_N) by poly; Y_N's gate takes P by
 # li from the P wall.  SIZE holds wno and wpo.  Returns the x of the Y and
-# Y_N drains, the y of their pins and the right end.
+# Y_N drains and the right end.
 proc jidra::sabl::outputs {core size} {
     variable gap
     variable li
@@ -219,7 +230,7 @@ proc jidra::sabl::outputs {core size} {
     }
 
     # drains joined on met1
-    foreach {x chain} [list $xy $ony $xyn $onn] {
+    foreach x [list $xy $xyn] {
         jidra::mcon $x 0.60 y
         jidra::mcon $x 2.15 y
         jidra::vwire metal1 $x 0.60 2.15 0.23

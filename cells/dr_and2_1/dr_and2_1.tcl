@@ -12,7 +12,6 @@ set core_size {wn 0.42 ln 0.15 wp 0.42 leq 1.00}
 set out_size  {wno 0.65 wpo 1.00}
 
 # li levels over the pull-down network
-set l1      0.97
 set l2      1.31
 set l3      1.65
 
@@ -58,7 +57,7 @@ jidra::strip $at(f0.c1) 0.0 $nlo
 # contacts where the stretches meet move 0.03 um apart on li tabs
 set m_low $jidra::sabl::m_t
 foreach x [list $at(f0.c0) $at(f0.c2) $at(fa.c1) $at(fa.c2) $at(fb.c2)] {
-    jidra::strip $x $nlo 0.595
+    jidra::strip $x $nlo [expr {$m_low + 0.085}]
 }
 foreach {x dx} [list $at(f0.c0) 0 $at(f0.c2) 0 $at(fa.c1) -0.03 $at(fa.c2) 0.03 $at(fb.c2) 0] {
     jidra::square locali [expr {$x + $dx}] $m_low 0.17 0.17
@@ -79,11 +78,7 @@ jidra::gate_pad $at(fa.g2) $gya $l3  0.10 x
 
 # CLK bar over the footer
 set clk_x $at(f0.c1)
-jidra::vwire poly $at(f0.g1) $gya $l3 0.15
-jidra::vwire poly $at(f0.g2) $gya $l3 0.15
-jidra::hwire poly $l3 $at(f0.g1) $at(f0.g2) 0.15
-jidra::pcon $clk_x $l3 x
-jidra::strip $clk_x $l3 [expr {$jidra::sabl::m_clk + 0.085}]
+jidra::sabl::clock_bar [list $at(f0.g1) $at(f0.g2)] $gya $clk_x $l3
 
 # B_N bar over F' and B bar over the break, both at l3; the B_N bar is
 # the shorter, so a stub above its contact gives it the same poly length
@@ -103,7 +98,6 @@ jidra::pcon $b_x  $l3 x
 # Sense amplifier and outputs
 # ----------------------------------------------------------------------------
 
-# the pfet row of the core clears the B_N pads
 # the core's pfet row starts where the CLK pad of its first precharge gate
 # clears the B gate
 set core [jidra::sabl::core [expr {[lindex [dict get $ft box] 2] - 0.04}] $core_size]

@@ -43,12 +43,7 @@ jidra::strip $xf(c3) 0.0 $nlo
 
 # CLK bar over the four fingers
 set clk_x $xf(c2)
-foreach k {g1 g2 g3 g4} {
-    jidra::vwire poly $gf($k) $gyf $l3 0.15
-}
-jidra::hwire poly $l3 $gf(g1) $gf(g4) 0.15
-jidra::pcon $clk_x $l3 x
-jidra::strip $clk_x $l3 [expr {$jidra::sabl::m_clk + 0.085}]
+jidra::sabl::clock_bar [list $gf(g1) $gf(g2) $gf(g3) $gf(g4)] $gyf $clk_x $l3
 
 # ----------------------------------------------------------------------------
 # A and reference branch
