@@ -15,10 +15,11 @@ GDS      := $(CELLS:%=build/gds/%.gds)
 LEF      := $(CELLS:%=build/lef/%.lef)
 VERILOG  := $(CELLS:%=build/verilog/%.v)
 EXTRACTED:= $(CELLS:%=build/extracted/%.spice)
+DECKS    := build/bench/energy.sp
 
 LAYOUT_SOURCES := layout/template.tcl layout/devices.tcl layout/sabl.tcl layout/build.tcl
 
-.PHONY: all layouts views extracted update test check clean
+.PHONY: all layouts views extracted decks update test check clean
 
 # a cell's sources sit in cells/CELL/CELL.*, so the stem appears twice
 .SECONDEXPANSION:
@@ -27,13 +28,15 @@ LAYOUT_SOURCES := layout/template.tcl layout/devices.tcl layout/sabl.tcl layout/
 # Build
 # ----------------------------------------------------------------------------
 
-all: layouts views extracted
+all: layouts views extracted decks
 
 layouts: $(GDS)
 
 views: $(LEF) $(VERILOG)
 
 extracted: $(EXTRACTED)
+
+decks: $(DECKS)
 
 # the driver writes mag, gds and lef together, or nothing
 build/gds/%.gds build/lef/%.lef: cells/$$*/$$*.tcl $(LAYOUT_SOURCES)
@@ -46,16 +49,21 @@ build/verilog/%.v: cells/table.tcl char/verilog.tcl
 build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.cdl $(CONFIG)
 	signoff extract $(CONFIG) $*
 
+# the energy deck holds every cell of the bench
+build/bench/energy.sp: bench/energy.tcl cells/table.tcl $(foreach cell,$(CELLS),cells/$(cell)/$(cell).cdl)
+	$(TCLSH) bench/energy.tcl cells/table.tcl $@
+
 $(GDS) $(LEF): | build
 build:
 	mkdir -p build
 
-# committed copies of the generated views
-update: views
+# committed copies of the generated views and decks
+update: views decks
 	for cell in $(CELLS); do \
 	    cp build/lef/$$cell.lef cells/$$cell/$$cell.lef; \
 	    cp build/verilog/$$cell.v cells/$$cell/$$cell.v; \
 	done
+	cp build/bench/energy.sp bench/energy.sp
 
 # ----------------------------------------------------------------------------
 # Test and sign off
