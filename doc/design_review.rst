@@ -85,8 +85,10 @@ the part stands as a row of ``signoff/pending``.
        branch whose gate is tied to VPWR (``doc/spec.rst``, section 3.3).
      - The sign-off bench ``bench/enc_margin.sp`` shows that dr_enc_1 decides
        correctly at tt, ss and ff, with its margin and its within-die spread
-       (``doc/spec.rst``, section 4.3). The energy bench's NED row for
-       dr_enc_1 is not built yet (row ``plan:bench:energy``).
+       (``doc/spec.rst``, section 4.3). The energy bench holds dr_enc_1 to
+       two NED rows, ``ned_dr_enc_1_before`` and ``ned_dr_enc_1_inside``;
+       both miss 0.02 (0.054 and 0.038 at ss) and are rows of
+       ``signoff/pending`` (``doc/spec.rst``, section 6.4).
    * - R8
      - Signoff's sample runs use tt_mm and drop a deck's own mc section, so
        die-to-die columns would repeat the within-die figures.
@@ -115,13 +117,20 @@ the part stands as a row of ``signoff/pending``.
      - high
      - None to the ceiling. The design (equaliser, input timing) is worked
        until the cells meet it, and a miss is listed with its value.
-     - Not built yet: the energy bench's NED rows (row
-       ``plan:bench:energy``).
+     - The energy bench (``bench/energy.sp``) runs every ordered pair of
+       input vectors, with the inputs rising and falling a stated time after
+       CLK, so the previous vector's effect is measured as a cascade sees
+       it. Its rows ``ned_dr_and2_1_together``, ``_a_last``, ``_b_last``,
+       ``ned_dr_enc_1_before`` and ``_inside`` hold every cell and scenario
+       to 0.02 at tt, ss and ff; the three misses are rows of
+       ``signoff/pending`` (``doc/spec.rst``, section 6).
    * - R12
      - Eight mismatch samples cannot support the within-die gate.
      - medium
      - 32 within-die samples, statistic mean plus three sigma.
-     - Not built yet: the within-die row (row ``plan:bench:energy_wid``).
+     - Not built yet: the within-die deck runs, per cell, the scenario and
+       load that set its nominal worst NED in the energy bench (row
+       ``plan:bench:energy_wid``).
    * - R13
      - MRED divides by zero at a = b = 0.
      - low
@@ -168,11 +177,15 @@ Each that held for the plan is entered here, with what was done.
        ratio and up to 0.05 on the cell by its own row.
      - The cell's NED row is held to 0.02, the routing share to 0.03, and the
        routed-bit energy bench to the whole 0.05 (``doc/spec.rst``,
-       section 5). The rows are not built yet (rows ``plan:bench:energy`` and
-       ``plan:bench:routed_bit``).
+       section 5). The cell rows are the ``ned_*`` rows of the energy bench,
+       at max 0.02 (``doc/spec.rst``, section 6); the routed-bit bench is not
+       built yet (row ``plan:bench:routed_bit``).
    * - 4
      - The NED rows named no output load, and a large load in the denominator
        hides a cell's own imbalance.
      - The NED rows are run at the least load of the Liberty grid and at
-       15 fF, and the worse is judged (``doc/spec.rst``, section 5). Not built
-       yet (row ``plan:bench:energy``).
+       15 fF, and the worse is judged (``doc/spec.rst``, section 5). Each
+       ``ned_*`` row of the energy bench takes the larger NED of its two
+       loads; ``tests/energy.test`` 3.3 shows a row taking the low load's
+       figure and another the high load's. In this landing the worse load is
+       0.5 fF in every row.

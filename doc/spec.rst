@@ -226,9 +226,10 @@ and mirrored DPDN branches. L is at least 0.15 um, W at least 0.36 um for
 nfets and 0.42 um for pfets, and a single nfet finger is at most 0.69 um wide
 in the template's nfet row. The sense-amplifier devices are sized up until
 the mean plus three standard deviations of NED over the 32 within-die samples
-at tt stays below 80% of the cell's NED limit (section 5.1). Until the energy
-bench exists, the sizes rest on the schematic study described below, and the
-check of this rule on the extracted cells waits for that bench.
+at tt stays below 80% of the cell's NED limit (section 5.1). The sizes rest
+on the schematic study described below. The energy bench of section 6 judges
+the nominal NED of the extracted cells; the check of this rule, which needs
+the within-die deck, is not built yet.
 
 4.2 Why these sizes
 -------------------
@@ -306,7 +307,8 @@ vectors, is held to a ceiling of 0.05 for one routed bit. The ceiling is
 shared: 0.03 goes to routing and 0.02 to the cell. A cell's NED rows are held
 to 0.02 at every corner, and are judged at the least output load of the
 Liberty grid and at 15 fF on each rail, the worse of the two. The energy bench
-on one extracted routed bit is held to the whole ceiling.
+on one extracted routed bit is held to the whole ceiling. The bench and its
+results are described in section 6.
 
 The routing share follows from the balance ratio of 1.03: the ratio of the
 larger to the smaller total capacitance of the two rails of every routed
@@ -346,3 +348,198 @@ Mismatch is sampled at tt only, where signoff samples it. Five sigma gives
 about 3 wrong encoders in 10 million. The margin of 0.40 V at every corner
 stands in for the spread at ss and ff, where no samples are drawn; it is above
 five times the within-die sigma measured at tt.
+
+
+6. Energy per cycle
+===================
+
+6.1 Bench
+---------
+
+The energy bench simulates every cell of the library side by side in one
+ngspice session per corner, each instance on its own VPWR source, beside
+sky130_fd_sc_hd__xor2_1, maj3_1 and fa_1 from the kit's SPICE netlist. Its
+deck, ``bench/energy.sp``, is written by ``bench/energy.tcl`` from the cell
+table, the schematics' port order and a list of the cells on the bench, one
+line per cell. Each jidra cell has an instance per arrival scenario and load.
+Every input sequence holds every ordered pair of valid input vectors once, in
+a de Bruijn order, after two warm-up cycles. The stimulus is given in the
+table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Value
+   * - CLK
+     - 4 ns period, high for 2 ns, 50 ps edges; rises through 50% at
+       2 + 4k ns
+   * - Dual-rail inputs
+     - 0.1 ns edges; one rail rises 0.3 ns after CLK rises and falls 0.2 ns
+       after CLK falls
+   * - Scenario ``together``
+     - every input pair rises at the same time
+   * - Scenario ``X_last``
+     - pair X rises 0.5 ns after the others
+   * - dr_enc_1, scenario ``before``
+     - A moves 0.5 ns before the rising edge and holds for the cycle
+   * - dr_enc_1, scenario ``inside``
+     - A moves 1.0 ns after a rising edge, to the value sampled at the next
+   * - Kit cells
+     - one change of the input vector per cycle, 0.3 ns after CLK rises
+   * - Loads
+     - 0.5 fF (the least load of the Liberty grid) and 15 fF on both rails
+       of every jidra output; 5 fF and 15 fF on every kit output
+   * - Transient
+     - 10 ps maximum step, long enough for the 66 cycles of a three-input
+       cell
+
+The energy of a cycle is VPWR times the charge drawn from the cell's VPWR
+source over a window from the 50% point of CLK's rise to that of the next
+rise. The window holds one evaluation and the precharge that follows it, and
+is labelled by the vector pair (previous, current). The two rails of every
+output carry equal loads, and the input sources and the clock supply no
+charge to VPWR.
+
+6.2 Measure
+-----------
+
+``bench/ned.tcl`` reads the supply currents that the deck writes and
+integrates each window by the trapezoidal rule, which is the rule by which
+ngspice conserves charge, so the integral of a supply current is the charge
+that the circuit took. ngspice's ``meas ... integ`` is not used, because it
+applies Simpson's rule over runs of equal steps, which does not conserve
+charge across the sharp steps of a supply current. For each cell and scenario
+the script prints the mean energy, NED = (max - min) / max and NSD (standard
+deviation over the mean, over all pairs) at each load, the NED at the worse
+load, which its row judges, and the pairs that set the largest and the
+smallest energy. It fails, and prints no figure, on an error reported by
+ngspice, a garbled or missing line, a window past the end of the transient,
+or a sequence that misses an ordered pair.
+
+Two checks of the measure run with it at every corner, each as a row. The
+first is a hand calculation on sky130_fd_sc_hd__inv_1, driven high once per
+cycle: its energy grows by C VPWR^2 when a load C is added. The second
+integrates every window again with ngspice's own cumulative trapezoid
+(``integ``), over windows taken from the deck's timing rather than from the
+clock waveform, and compares it with the first. The rows are given in the
+table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Limit
+   * - energy_cv2
+     - (E(15 fF) - E(0)) / (15 fF VPWR^2) of the inverter
+     - 0.97 to 1.03
+   * - energy_cv2_step
+     - (E(30 fF) - E(15 fF)) / (15 fF VPWR^2) of the inverter
+     - 0.99 to 1.01
+   * - energy_second
+     - largest difference between the two integrals of a window, over the
+       instance's largest energy
+     - at most 0.001
+
+6.3 Results
+-----------
+
+The NED of each cell and scenario, at the worse of its two loads, is given in
+the table below beside the kit's cells. The figures come from
+``signoff run signoff/jidra.toml`` on the change that added the bench
+(``build/signoff/jidra/spec/values.csv`` and the bench's ``post.log``). Every
+row of a jidra cell is held to 0.02 at every corner. The worse load is
+0.5 fF in every jidra row and 5 fF in every kit row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Scenario
+     - NED tt
+     - NED ss
+     - NED ff
+     - Mean energy, tt, least load (fJ)
+   * - dr_and2_1
+     - together
+     - 0.0147
+     - 0.0156
+     - 0.0132
+     - 46.4
+   * - dr_and2_1
+     - A last
+     - 0.0328
+     - 0.0322
+     - 0.0296
+     - 46.8
+   * - dr_and2_1
+     - B last
+     - 0.0163
+     - 0.0159
+     - 0.0147
+     - 46.5
+   * - dr_enc_1
+     - A before the edge
+     - 0.0493
+     - 0.0544
+     - 0.0486
+     - 55.8
+   * - dr_enc_1
+     - A inside the high phase
+     - 0.0312
+     - 0.0376
+     - 0.0287
+     - 56.2
+   * - sky130_fd_sc_hd__xor2_1
+     - one change per cycle
+     - 1.25
+     - 1.23
+     - 1.27
+     - 8.5
+   * - sky130_fd_sc_hd__maj3_1
+     - one change per cycle
+     - 1.13
+     - 1.12
+     - 1.14
+     - 8.3
+   * - sky130_fd_sc_hd__fa_1
+     - one change per cycle
+     - 1.03
+     - 1.02
+     - 1.03
+     - 17.4
+
+The kit's NED is above 1 because some cycles return charge to VPWR. Its mean
+energy is lower than a jidra cell's because a static gate draws nothing in a
+cycle whose output holds, which is the dependence on data that the jidra
+cells remove. At 15 fF the jidra rows fall to 0.0066, 0.0163 and 0.0074 for
+dr_and2_1 and to 0.0294 and 0.0195 for dr_enc_1 at tt. The checks of
+section 6.2 give 1.0287, 1.0323 and 1.0219 (energy_cv2), 1.0052, 1.0036 and
+1.0061 (energy_cv2_step), and at most 1.7e-5 (energy_second) at tt, ss and
+ff.
+
+6.4 Misses
+----------
+
+Four rows are over their limits. Each is a row of ``signoff/pending`` with its
+figures and the vector pairs that set them.
+
+dr_and2_1 with A arriving last draws most at 10>01 (A = 1, B = 0, then
+A = 0, B = 1) at every corner and load. A B = 1 that arrives before A joins
+N1 to T and N0 to F while the foot level is still open, so both sides share
+charge with inner nodes that the previous cycle left low, and the side that
+stays high is restored from VPWR. With B last, A arrives first and joins N1
+or N0 only to the foot node, and with both pairs together the sharing happens
+while the network already conducts; those rows pass.
+
+dr_enc_1 draws most in cycles that sample A = 1 (0>1 and 1>1 against 0>0 and
+1>0). A is high through the precharge before such a cycle, so MN_A's channel
+joins the precharged cluster of T, Z and F, and the extra charge is lost in
+the evaluation. The effect is smaller when A changes inside the high phase,
+after the decision.
+
+The inverter's first hand calculation is 0.2% past its limit at ss. The step
+from 15 to 30 fF gives the expected C VPWR^2 within 0.6% at every corner, so
+the excess is the unloaded inverter's own: its output is moved by its input's
+edge through the gate-drain capacitance, which a loaded output barely feels.
