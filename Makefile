@@ -50,7 +50,7 @@ build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.cdl $(CONFIG)
 	signoff extract $(CONFIG) $*
 
 # the energy deck holds every cell of the bench
-build/bench/energy.sp: bench/energy.tcl cells/table.tcl $(foreach cell,$(CELLS),cells/$(cell)/$(cell).cdl)
+build/bench/energy.sp: bench/energy.tcl char/verilog.tcl cells/table.tcl $(foreach cell,$(CELLS),cells/$(cell)/$(cell).cdl)
 	$(TCLSH) bench/energy.tcl cells/table.tcl $@
 
 $(GDS) $(LEF): | build

@@ -9,6 +9,9 @@ namespace eval jidra::energy {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 }
 
+# the cell table is read as the Verilog writer reads it
+source [file join $jidra::energy::root char verilog.tcl]
+
 # ----------------------------------------------------------------------------
 # Cells on the bench
 # ----------------------------------------------------------------------------
@@ -58,17 +61,6 @@ namespace eval jidra::energy {
 # ----------------------------------------------------------------------------
 # Sources
 # ----------------------------------------------------------------------------
-
-proc jidra::energy::load_table {path} {
-    if {![file readable $path]} {
-        error "no cell table $path"
-    }
-    namespace eval ::jidra::table {variable cells [dict create]}
-    if {[catch {uplevel #0 [list source $path]} message]} {
-        error "cell table $path: $message"
-    }
-    return $::jidra::table::cells
-}
 
 # port order of a .SUBCKT (or .subckt) line, continuation lines joined
 proc jidra::energy::subckt_ports {path cell} {
@@ -529,7 +521,7 @@ proc jidra::energy::main {argv} {
         error "usage: tclsh bench/energy.tcl TABLE OUT"
     }
     lassign $argv table_path out
-    set text [deck [load_table $table_path]]
+    set text [deck [jidra::verilog::load $table_path]]
     file mkdir [file dirname $out]
     set handle [open $out.tmp w]
     puts -nonewline $handle $text

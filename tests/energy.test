@@ -16,7 +16,7 @@ proc near {a b tolerance} {
 
 # runs the generator on a table; returns {exit-code output deck-text}
 proc generate {table} {
-    set dir [scratch_project bench/energy.tcl \
+    set dir [scratch_project bench/energy.tcl char/verilog.tcl \
         cells/dr_and2_1/dr_and2_1.cdl cells/dr_enc_1/dr_enc_1.cdl]
     if {$table ne ""} {
         file copy $table [file join $dir table.tcl]
@@ -276,17 +276,22 @@ test energy-3.9 {a sequence measured over one cycle fails} -body {
     list $code [string match "*1 of the 2 x 2 ordered pairs*" $output]
 } -result {1 1}
 
-test energy-3.10 {an instance with no cycles fails} -body {
+test energy-3.10 {an empty sequence fails} -body {
+    lassign [ned_case good {{sequence 1 1 1 0 0 1 1} {sequence 1}}] code output
+    list $code [figure $output ned_t_buf1_1_together] [string match "*garbled 'sequence 1'*" $output]
+} -result {1 none 1}
+
+test energy-3.11 {an instance with no cycles fails} -body {
     lassign [ned_case good {{cycles 1 2 5} {}}] code output
     list $code [string match "*instance 1: the log gives no cycles*" $output]
 } -result {1 1}
 
-test energy-3.11 {a cycle of the warm-up fails} -body {
+test energy-3.12 {a cycle of the warm-up fails} -body {
     lassign [ned_case good {{cycles 1 2 5} {cycles 1 1 4} {integ 1 5 49.5} {integ 1 1 49.5}}] code output
     list $code [string match "*cycle 1 is outside its measured sequence*" $output]
 } -result {1 1}
 
-test energy-3.12 {a window that ends just after the transient fails, one that ends with it passes} -body {
+test energy-3.13 {a window that ends just after the transient fails, one that ends with it passes} -body {
     set late [ned_case good {{end 2.9e-08} {end 2.5999e-08}} stop 2.9e-8]
     set exact [ned_case good {{end 2.9e-08} {end 2.6e-08}} stop 2.9e-8]
     list [lindex $late 0] [string match "*after the transient*" [lindex $late 1]] [lindex $exact 0]
