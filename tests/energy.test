@@ -116,7 +116,7 @@ proc current_row {t clock supplies energies cycle v period} {
 # returns {exit-code output}
 proc ned_case {name {edits {}} args} {
     set dir [scratch_project bench/ned.tcl]
-    set text [string map $edits [tcltest::viewFile [file join $::cases energy $name.log]]]
+    set text [string map $edits [tcltest::viewFile [file join $::cases energy $name.out]]]
     tcltest::makeFile $text run.log $dir
     write_supply $dir $text {*}$args
     run_in $dir tclsh bench/ned.tcl run.log
@@ -327,10 +327,10 @@ test energy-4.5 {a garbled waveform fails and prints no figure} -body {
 
 test energy-4.6 {ngspice's integral of twice the energy in one window is a deviation of about 1} -body {
     lassign [ned_case good] code output
-    set text [string map {{integ 1 3 49} {integ 1 3 98}} [tcltest::viewFile [file join $::cases energy good.log]]]
+    set text [string map {{integ 1 3 49} {integ 1 3 98}} [tcltest::viewFile [file join $::cases energy good.out]]]
     set dir [scratch_project bench/ned.tcl]
     tcltest::makeFile $text run.log $dir
-    write_supply $dir [tcltest::viewFile [file join $::cases energy good.log]]
+    write_supply $dir [tcltest::viewFile [file join $::cases energy good.out]]
     lassign [run_in $dir tclsh bench/ned.tcl run.log] code output
     list $code [figure $output second_dev]
 } -result {0 0.970297}
@@ -362,7 +362,7 @@ test energy-4.10 {an inverter check with no unloaded instance among three fails}
 test energy-5.1 {the fault of the energy bench puts dr_and2_1's row just past 0.02} -body {
     set dir [scratch_project bench/ned.tcl tests/faults/ned_bump.patch]
     lassign [run_in $dir patch -p1 -i tests/faults/ned_bump.patch] code output
-    set text [string map {t_and2_1 dr_and2_1} [tcltest::viewFile [file join $::cases energy loads.log]]]
+    set text [string map {t_and2_1 dr_and2_1} [tcltest::viewFile [file join $::cases energy loads.out]]]
     tcltest::makeFile $text run.log $dir
     write_supply $dir $text
     lassign [run_in $dir tclsh bench/ned.tcl run.log] code output
