@@ -109,8 +109,10 @@ the part stands as a row of ``signoff/pending``.
      - high
      - Budgets are set by counted ngspice runs, several grid points per
        transient, small constraint tables, one energy deck for all cells.
-     - The measured times of ``make`` and ``make check`` in the README;
-       the characterisation counts come with the characteriser.
+     - The measured times of ``make`` and ``make check`` in the README,
+       with the energy bench's cycles, time points and session time per
+       corner on 2 cores; the characterisation counts come with the
+       characteriser.
    * - R11
      - Matched sketches already reach NED 0.051 at ss, and the peaks depend
        on the previous vector.

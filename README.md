@@ -102,8 +102,15 @@ figures come from the same commands under `taskset -c 0,1`.
 
 | command | 8 cores | 2 cores |
 |---|---|---|
-| `make` | 3 s | 3 s |
-| `make check`, after `make` | 31 s | 88 s |
+| `make` | 7 s | 7 s |
+| `make check`, after `make` | 7 min 44 s | 14 min 52 s |
 
-Most of `make check` is the sign-off run; its decision-margin bench runs 35
-ngspice processes (3 corners and 32 mismatch samples at tt).
+Most of `make check` is the sign-off run. On 2 cores its specification rows
+took 502 s and its planted fault 368 s. The decision-margin bench runs 35
+ngspice processes (3 corners and 32 mismatch samples at tt). The energy bench
+runs one ngspice process per corner, and the fault runs it again at every
+corner. Each process simulates 66 cycles of 4 ns (the 64 ordered pairs of a
+three-input cell and two warm-up cycles) with 19 supplies, 28,670 time
+points at the 10 ps step; on 2 cores, shared with the other runs, this took
+185 s at tt, 170 s at ss and 149 s at ff, and `bench/ned.tcl` took 8 s more
+each time.
