@@ -53,6 +53,9 @@ proc jidra::ned::parse {text} {
                 if {[llength $words] != 4} {
                     error "$where: garbled '$line'"
                 }
+                if {[dict exists $log period]} {
+                    error "$where: a second 'window' line"
+                }
                 dict set log first  [number [lindex $words 1] $where]
                 dict set log period [number [lindex $words 2] $where]
                 dict set log warmup [whole [lindex $words 3] $where]
@@ -298,10 +301,17 @@ proc jidra::ned::crossings {times values level} {
 # sum of a supply current is the charge its capacitances took.
 proc jidra::ned::integral {times values a b} {
     set sum 0.0
-    set t0 [lindex $times 0]
-    set v0 [lindex $values 0]
-    foreach t1 [lrange $times 1 end] v1 [lrange $values 1 end] {
-        if {$t1 > $t0 && $t1 > $a && $t0 < $b} {
+    set last [expr {[llength $times] - 1}]
+    set i [expr {max(0, [lsearch -sorted -real -bisect $times $a])}]
+    for {} {$i < $last} {incr i} {
+        set t0 [lindex $times $i]
+        set t1 [lindex $times [expr {$i + 1}]]
+        if {$t0 >= $b} {
+            break
+        }
+        if {$t1 > $t0 && $t1 > $a} {
+            set v0 [lindex $values $i]
+            set v1 [lindex $values [expr {$i + 1}]]
             set lo [expr {max($t0, $a)}]
             set hi [expr {min($t1, $b)}]
             set slope [expr {($v1 - $v0) / ($t1 - $t0)}]
@@ -309,11 +319,6 @@ proc jidra::ned::integral {times values a b} {
             set vhi [expr {$v0 + $slope * ($hi - $t0)}]
             set sum [expr {$sum + ($vlo + $vhi) * ($hi - $lo) / 2.0}]
         }
-        if {$t1 >= $b} {
-            break
-        }
-        set t0 $t1
-        set v0 $v1
     }
     return $sum
 }

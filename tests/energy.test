@@ -263,7 +263,12 @@ test energy-3.7 {a log cut off before the transient's end is named fails} -body 
     list $code [string match "*no 'end'*" $output]
 } -result {1 1}
 
-test energy-3.8 {an empty log fails} -body {
+test energy-3.8 {a second window line fails} -body {
+    lassign [ned_case good {{window 2e-9 4e-9 2} "window 2e-9 4e-9 2\nwindow 2e-9 8e-9 2"}] code output
+    list $code [string match "*a second 'window' line*" $output]
+} -result {1 1}
+
+test energy-3.9 {an empty log fails} -body {
     set dir [scratch_project bench/ned.tcl]
     tcltest::makeFile "" run.log $dir
     tcltest::makeFile "time v(clk)\n0 0\n1 1" supply.txt $dir
@@ -271,27 +276,27 @@ test energy-3.8 {an empty log fails} -body {
     list $code [string match "*ned.tcl:*" $output]
 } -result {1 1}
 
-test energy-3.9 {a sequence measured over one cycle fails} -body {
+test energy-3.10 {a sequence measured over one cycle fails} -body {
     lassign [ned_case good {{cycles 1 2 5} {cycles 1 2 2}}] code output
     list $code [string match "*1 of the 2 x 2 ordered pairs*" $output]
 } -result {1 1}
 
-test energy-3.10 {an empty sequence fails} -body {
+test energy-3.11 {an empty sequence fails} -body {
     lassign [ned_case good {{sequence 1 1 1 0 0 1 1} {sequence 1}}] code output
     list $code [figure $output ned_t_buf1_1_together] [string match "*garbled 'sequence 1'*" $output]
 } -result {1 none 1}
 
-test energy-3.11 {an instance with no cycles fails} -body {
+test energy-3.12 {an instance with no cycles fails} -body {
     lassign [ned_case good {{cycles 1 2 5} {}}] code output
     list $code [string match "*instance 1: the log gives no cycles*" $output]
 } -result {1 1}
 
-test energy-3.12 {a cycle of the warm-up fails} -body {
+test energy-3.13 {a cycle of the warm-up fails} -body {
     lassign [ned_case good {{cycles 1 2 5} {cycles 1 1 4} {integ 1 5 49.5} {integ 1 1 49.5}}] code output
     list $code [string match "*cycle 1 is outside its measured sequence*" $output]
 } -result {1 1}
 
-test energy-3.13 {a window that ends just after the transient fails, one that ends with it passes} -body {
+test energy-3.14 {a window that ends just after the transient fails, one that ends with it passes} -body {
     set late [ned_case good {{end 2.9e-08} {end 2.5999e-08}} stop 2.9e-8]
     set exact [ned_case good {{end 2.9e-08} {end 2.6e-08}} stop 2.9e-8]
     list [lindex $late 0] [string match "*after the transient*" [lindex $late 1]] [lindex $exact 0]
@@ -302,9 +307,12 @@ test energy-3.13 {a window that ends just after the transient fails, one that en
 # ----------------------------------------------------------------------------
 
 test energy-4.1 {the trapezoid integrates a ramp with its ends interpolated} -body {
-    # 0 to 2 over 0 to 2 s: from 0.5 to 1.5 the area is 1
-    jidra::ned::integral {0 1 2} {0 1 2} 0.5 1.5
-} -result 1.0
+    # 0 to 2 over 0 to 2 s: from 0.5 to 1.5 the area is 1, before 0 and
+    # past 2 there is no sample, and a window of one segment is its part
+    list [jidra::ned::integral {0 1 2} {0 1 2} 0.5 1.5] \
+        [jidra::ned::integral {0 1 2} {0 1 2} -1 3] \
+        [jidra::ned::integral {0 1 2} {0 1 2} 1.25 1.75]
+} -result {1.0 2.0 0.75}
 
 test energy-4.2 {CLK's rising crossings, by interpolation, and none on its falls} -body {
     jidra::ned::crossings {0 1 2 3 4 5} {0 1 1 0 0 2} 0.5
@@ -326,7 +334,6 @@ test energy-4.5 {a garbled waveform fails and prints no figure} -body {
 } -result {1 none}
 
 test energy-4.6 {ngspice's integral of twice the energy in one window is a deviation of about 1} -body {
-    lassign [ned_case good] code output
     set text [string map {{integ 1 3 49} {integ 1 3 98}} [tcltest::viewFile [file join $::cases energy good.out]]]
     set dir [scratch_project bench/ned.tcl]
     tcltest::makeFile $text run.log $dir
@@ -361,13 +368,13 @@ test energy-4.10 {an inverter check with no unloaded instance among three fails}
 
 test energy-5.1 {the fault of the energy bench puts dr_and2_1's row just past 0.02} -body {
     set dir [scratch_project bench/ned.tcl tests/faults/ned_bump.patch]
-    lassign [run_in $dir patch -p1 -i tests/faults/ned_bump.patch] code output
+    lassign [run_in $dir patch -p1 -i tests/faults/ned_bump.patch] patched
     set text [string map {t_and2_1 dr_and2_1} [tcltest::viewFile [file join $::cases energy loads.out]]]
     tcltest::makeFile $text run.log $dir
     write_supply $dir $text
     lassign [run_in $dir tclsh bench/ned.tcl run.log] code output
-    list $code [figure $output ned_dr_and2_1_together] [figure $output ned_dr_and2_1_a_last]
-} -result {0 0.0205 0.04}
+    list $patched $code [figure $output ned_dr_and2_1_together] [figure $output ned_dr_and2_1_a_last]
+} -result {0 0 0.0205 0.04}
 
 forget_scratch
 cleanupTests

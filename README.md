@@ -113,4 +113,6 @@ corner. Each process simulates 66 cycles of 4 ns (the 64 ordered pairs of a
 three-input cell and two warm-up cycles) with 19 supplies, 28,670 time
 points at the 10 ps step; on 2 cores, shared with the other runs, this took
 185 s at tt, 170 s at ss and 149 s at ff, and `bench/ned.tcl` took 8 s more
-each time.
+each time. A later change, which starts each window's integral at its first
+sample, brought the script to 5 s on the tt data of that run, with the same
+figures.
