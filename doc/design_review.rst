@@ -130,9 +130,9 @@ the part stands as a row of ``signoff/pending``.
      - Eight mismatch samples cannot support the within-die gate.
      - medium
      - 32 within-die samples, statistic mean plus three sigma.
-     - Not built yet: the within-die deck runs, per cell, the scenario and
-       load that set its nominal worst NED in the energy bench (row
-       ``plan:bench:energy_wid``).
+     - Not built yet: the within-die deck, which is to run, per cell, the
+       scenario and load that set its nominal worst NED in the energy bench
+       (row ``plan:bench:energy_wid``).
    * - R13
      - MRED divides by zero at a = b = 0.
      - low
