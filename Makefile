@@ -7,6 +7,11 @@ export PDK_ROOT
 
 CELLS    := dr_and2_1 dr_enc_1
 CONFIG   := signoff/jidra.toml
+JOBS     ?= $(shell nproc)
+
+# Liberty of each locked corner; the typical one gives the specify delays
+LIBRARIES := jidra__tt_025C_1v80 jidra__ss_100C_1v60 jidra__ff_n40C_1v95
+TYPICAL   := lib/jidra__tt_025C_1v80.lib
 
 MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 TCLSH    := tclsh
@@ -15,11 +20,13 @@ GDS      := $(CELLS:%=build/gds/%.gds)
 LEF      := $(CELLS:%=build/lef/%.lef)
 VERILOG  := $(CELLS:%=build/verilog/%.v)
 EXTRACTED:= $(CELLS:%=build/extracted/%.spice)
+LIBS     := $(LIBRARIES:%=build/lib/%.lib)
 DECKS    := build/bench/energy.sp
 
 LAYOUT_SOURCES := layout/template.tcl layout/devices.tcl layout/sabl.tcl layout/build.tcl
+CHAR_SOURCES   := char/char.tcl sim/ngspice.tcl char/verilog.tcl cells/table.tcl
 
-.PHONY: all layouts views extracted decks update test check clean
+.PHONY: all layouts views extracted libs decks update test railcap check clean
 
 # a cell's sources sit in cells/CELL/CELL.*, so the stem appears twice
 .SECONDEXPANSION:
@@ -28,13 +35,15 @@ LAYOUT_SOURCES := layout/template.tcl layout/devices.tcl layout/sabl.tcl layout/
 # Build
 # ----------------------------------------------------------------------------
 
-all: layouts views extracted decks
+all: layouts views extracted libs decks
 
 layouts: $(GDS)
 
 views: $(LEF) $(VERILOG)
 
 extracted: $(EXTRACTED)
+
+libs: $(LIBS)
 
 decks: $(DECKS)
 
@@ -43,22 +52,39 @@ build/gds/%.gds build/lef/%.lef: cells/$$*/$$*.tcl $(LAYOUT_SOURCES)
 	$(MAGIC) layout/build.tcl $* < /dev/null > build/$*.layout.log 2>&1 \
 	    || { tail -n 5 build/$*.layout.log; exit 1; }
 
-build/verilog/%.v: cells/table.tcl char/verilog.tcl
-	$(TCLSH) char/verilog.tcl cells/table.tcl build/verilog $*
+build/verilog/%.v: cells/table.tcl char/verilog.tcl char/libread.tcl $(TYPICAL)
+	$(TCLSH) char/verilog.tcl cells/table.tcl build/verilog -liberty $(TYPICAL) $*
 
 build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.cdl $(CONFIG)
 	signoff extract $(CONFIG) $*
 
+# one ngspice process per cell and corner, in its own run folder:
+# build/char/CORNER/CELL.tcl from the extracted netlist and the LEF's area
+build/char/%.tcl: build/extracted/$$(notdir $$*).spice build/lef/$$(notdir $$*).lef $(CHAR_SOURCES)
+	@mkdir -p $(dir $@)
+	$(TCLSH) char/char.tcl cells/table.tcl build/extracted/$(notdir $*).spice \
+	    build/lef/$(notdir $*).lef $(notdir $*) $(patsubst %/,%,$(dir $*)) \
+	    build/char/run/$* $@ > build/char/$*.log 2>&1 \
+	    || { tail -n 5 build/char/$*.log; exit 1; }
+
+# a corner's Liberty holds every cell; the corner is the name's first field
+build/lib/jidra__%.lib: $$(foreach cell,$$(CELLS),build/char/$$(firstword $$(subst _, ,$$*))/$$(cell).tcl) char/liberty.tcl
+	$(TCLSH) char/liberty.tcl $(firstword $(subst _, ,$*)) $@ $(filter build/char/%,$^)
+
 # the energy deck holds every cell of the bench
-build/bench/energy.sp: bench/energy.tcl char/verilog.tcl cells/table.tcl $(foreach cell,$(CELLS),cells/$(cell)/$(cell).cdl)
+build/bench/energy.sp: bench/energy.tcl char/verilog.tcl sim/ngspice.tcl cells/table.tcl $(foreach cell,$(CELLS),cells/$(cell)/$(cell).cdl)
 	$(TCLSH) bench/energy.tcl cells/table.tcl $@
 
 $(GDS) $(LEF): | build
 build:
 	mkdir -p build
 
-# committed copies of the generated views and decks
-update: views decks
+# committed copies of the generated views and decks; the Verilog is
+# written again from the Liberty just copied
+update: libs views decks
+	mkdir -p lib
+	cp $(LIBS) lib/
+	$(MAKE) views
 	for cell in $(CELLS); do \
 	    cp build/lef/$$cell.lef cells/$$cell/$$cell.lef; \
 	    cp build/verilog/$$cell.v cells/$$cell/$$cell.v; \
@@ -72,7 +98,15 @@ update: views decks
 test:
 	$(TCLSH) tests/all.tcl
 
-check: all test
+# both rails of every input load their driver equally in every committed
+# Liberty file, or the pair has a row in signoff/pending
+railcap:
+	$(TCLSH) char/railcap.tcl -pending signoff/pending cells/table.tcl $(LIBRARIES:%=lib/%.lib)
+
+check:
+	$(MAKE) -j $(JOBS) all
+	$(MAKE) test
+	$(MAKE) railcap
 	signoff run $(CONFIG)
 
 clean:

@@ -9,8 +9,10 @@ namespace eval jidra::energy {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 }
 
-# the cell table is read as the Verilog writer reads it
+# the cell table is read as the Verilog writer reads it, and ports as the
+# characteriser reads them
 source [file join $jidra::energy::root char verilog.tcl]
+source [file join $jidra::energy::root sim ngspice.tcl]
 
 # ----------------------------------------------------------------------------
 # Cells on the bench
@@ -61,32 +63,6 @@ namespace eval jidra::energy {
 # ----------------------------------------------------------------------------
 # Sources
 # ----------------------------------------------------------------------------
-
-# port order of a .SUBCKT (or .subckt) line, continuation lines joined
-proc jidra::energy::subckt_ports {path cell} {
-    if {![file readable $path]} {
-        error "$cell: no netlist $path"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    set text [regsub -all {\n\+} $text " "]
-    foreach line [split $text \n] {
-        set words [regexp -all -inline {\S+} $line]
-        if {[string equal -nocase [lindex $words 0] .subckt]
-                && [lindex $words 1] eq $cell} {
-            set ports {}
-            foreach word [lrange $words 2 end] {
-                if {[string first = $word] >= 0} {
-                    break
-                }
-                lappend ports $word
-            }
-            return $ports
-        }
-    }
-    error "$cell: $path has no .subckt $cell"
-}
 
 proc jidra::energy::field {cell spec key} {
     if {![dict exists $spec $key]} {
@@ -239,7 +215,7 @@ proc jidra::energy::scenarios {table} {
         }
         set spec   [dict get $table $cell]
         set kind   [field $cell $spec kind]
-        set ports  [subckt_ports [file join $root cells $cell $cell.cdl] $cell]
+        set ports  [jidra::sim::subckt_ports [file join $root cells $cell $cell.cdl] $cell]
         set inputs [field $cell $spec inputs]
         set outputs [field $cell $spec outputs]
 
@@ -302,7 +278,7 @@ proc jidra::energy::scenarios {table} {
     set netlist [kit_netlist]
     foreach entry $kit {
         lassign $entry cell inputs outputs
-        set ports [subckt_ports $netlist $cell]
+        set ports [jidra::sim::subckt_ports $netlist $cell]
         set n [llength $inputs]
         set cycles [cycles [expr {1 << $n}]]
         set waves {}
@@ -413,7 +389,7 @@ proc jidra::energy::deck {table} {
 
     # inverter of the hand calculation, its input high once per cycle
     lassign $inverter cell in out
-    set ports [subckt_ports [kit_netlist] $cell]
+    set ports [jidra::sim::subckt_ports [kit_netlist] $cell]
     lappend lines "" "* $cell, high once per cycle" \
         [format "vs0_%s s0_%s 0 pulse(0 {vdd} %s %s %s %s %s)" \
             [string tolower $in] [string tolower $in] \

@@ -3,9 +3,11 @@
 # verilog.tcl    Verilog models from the cell table
 # ----------------------------------------------------------------------------
 #
-# usage: tclsh char/verilog.tcl TABLE OUTDIR [CELL ...]
+# usage: tclsh char/verilog.tcl TABLE OUTDIR [-liberty LIB] [CELL ...]
 
-namespace eval jidra::verilog {}
+namespace eval jidra::verilog {
+    variable here [file dirname [file normalize [info script]]]
+}
 
 # ----------------------------------------------------------------------------
 # Table
@@ -57,10 +59,173 @@ proc jidra::verilog::field {cell spec key} {
 }
 
 # ----------------------------------------------------------------------------
+# Specify block
+# ----------------------------------------------------------------------------
+
+# value of an arc's table at the middle of its indices
+proc jidra::verilog::point {where timing name} {
+    if {![dict exists $timing tables $name]} {
+        error "$where: no $name table"
+    }
+    if {[catch {jidra::libread::middle [dict get $timing tables $name]} value]} {
+        error "$where: $name: $value"
+    }
+    return $value
+}
+
+proc jidra::verilog::ns {value} {
+    return [format %.3f $value]
+}
+
+# related pins of an arc, every one an input of the cell
+proc jidra::verilog::related {where timing inputs} {
+    set pins [regexp -all -inline {\S+} [dict get $timing related_pin]]
+    foreach pin $pins {
+        if {$pin ni $inputs} {
+            error "$where: related pin $pin is no input of the cell"
+        }
+    }
+    return $pins
+}
+
+# the limit of a timing check and the edge of data it applies to
+proc jidra::verilog::constraint {where timing} {
+    set limits {}
+    foreach name {rise_constraint fall_constraint} edge {posedge negedge} {
+        if {[dict exists $timing tables $name]} {
+            dict set limits $edge [point $where $timing $name]
+        }
+    }
+    switch [dict size $limits] {
+        0 {
+            error "$where: no rise_constraint or fall_constraint table"
+        }
+        1 {
+            lassign $limits edge limit
+        }
+        2 {
+            set edge ""
+            set limit [tcl::mathfunc::max {*}[dict values $limits]]
+        }
+    }
+
+    # $setup and $hold take no negative limit, so a negative constraint
+    # (common for hold) is written as 0
+    return [list $edge [ns [expr {max($limit, 0.0)}]]]
+}
+
+# specify lines of a cell from the Liberty file LIBERTY, read as LIBRARY
+proc jidra::verilog::specify {cell spec library liberty} {
+    set inputs  [field $cell $spec inputs]
+    set outputs [field $cell $spec outputs]
+    if {[catch {jidra::libread::cell $library $cell} group]} {
+        error "cell $cell is not in $liberty"
+    }
+
+    # delay paths
+    set paths {}
+    foreach port $outputs {
+        if {[catch {jidra::libread::pin $group $port} pin]} {
+            error "$cell/$port: no pin $port in $liberty"
+        }
+        set timings [jidra::libread::timings $pin]
+        if {[llength $timings] == 0} {
+            error "$cell/$port: no timing group in $liberty"
+        }
+        set edges [dict create]
+        foreach timing $timings {
+            set type [dict get $timing timing_type]
+            foreach from [related "$cell/$port" $timing $inputs] {
+                set where "$cell/$port from $from ($type)"
+                switch $type {
+                    combinational {
+                        set rise [ns [point $where $timing cell_rise]]
+                        set fall [ns [point $where $timing cell_fall]]
+                        lappend paths "($from => $port) = ($rise, $fall);"
+                    }
+                    combinational_rise {
+                        set rise [ns [point $where $timing cell_rise]]
+                        lappend paths "(posedge $from => ($port +: $from)) = ($rise);"
+                    }
+                    rising_edge - falling_edge {
+                        set table [expr {$type eq "rising_edge" ? "cell_rise" : "cell_fall"}]
+                        if {[dict exists $edges $from $type]} {
+                            error "$where: a second $type arc"
+                        }
+                        dict set edges $from $type [ns [point $where $timing $table]]
+                    }
+                    default {
+                        error "$where: no Verilog path is written for timing_type $type"
+                    }
+                }
+            }
+        }
+
+        # a sampler's output rises at one edge of the clock and falls at
+        # the other, one full path with the delay of each
+        dict for {from pair} $edges {
+            foreach type {rising_edge falling_edge} {
+                if {![dict exists $pair $type]} {
+                    error "$cell/$port from $from: no $type arc to go with the other edge"
+                }
+            }
+            lappend paths "($from => $port) = ([dict get $pair rising_edge], [dict get $pair falling_edge]);"
+        }
+    }
+
+    # timing checks
+    set checks {}
+    foreach port $inputs {
+        if {[catch {jidra::libread::pin $group $port} pin]} {
+            error "$cell/$port: no pin $port in $liberty"
+        }
+        foreach timing [jidra::libread::timings $pin] {
+            set type [dict get $timing timing_type]
+            foreach clock [related "$cell/$port" $timing $inputs] {
+                set where "$cell/$port to $clock ($type)"
+                switch -regexp -matchvar match $type {
+                    {^(setup|hold)_(rising|falling)$} {
+                        lassign $match - check edge
+                        set edge [expr {$edge eq "rising" ? "posedge" : "negedge"}]
+                        lassign [constraint $where $timing] data limit
+                        set data [string trim "$data $port"]
+                        if {$check eq "setup"} {
+                            lappend checks "\$setup($data, $edge $clock, $limit);"
+                        } else {
+                            lappend checks "\$hold($edge $clock, $data, $limit);"
+                        }
+                    }
+                    {^min_pulse_width$} {
+                        foreach name {rise_constraint fall_constraint} edge {posedge negedge} {
+                            if {[dict exists $timing tables $name]} {
+                                lappend checks "\$width($edge $port, [ns [point $where $timing $name]]);"
+                            }
+                        }
+                    }
+                    default {
+                        error "$where: no Verilog check is written for timing_type $type"
+                    }
+                }
+            }
+        }
+    }
+
+    set lines {}
+    lappend lines "    specify"
+    foreach line [concat $paths $checks] {
+        lappend lines "        $line"
+    }
+    lappend lines "    endspecify"
+    return $lines
+}
+
+# ----------------------------------------------------------------------------
 # Writer
 # ----------------------------------------------------------------------------
 
-proc jidra::verilog::module {cell spec} {
+# LIBRARY is the Liberty file LIBERTY as read; without it no specify block
+# is written
+proc jidra::verilog::module {cell spec {liberty ""} {library ""}} {
     set kind    [field $cell $spec kind]
     set inputs  [field $cell $spec inputs]
     set outputs [field $cell $spec outputs]
@@ -78,7 +243,11 @@ proc jidra::verilog::module {cell spec} {
 
     set ports [concat $inputs $outputs]
     set lines {}
-    lappend lines "// Generated by char/verilog.tcl from cells/table.tcl; do not edit."
+    if {$liberty eq ""} {
+        lappend lines "// Generated by char/verilog.tcl from cells/table.tcl; do not edit."
+    } else {
+        lappend lines "// Generated by char/verilog.tcl from cells/table.tcl and $liberty; do not edit."
+    }
     lappend lines "`timescale 1ns / 1ps"
     lappend lines ""
     lappend lines "module $cell ("
@@ -129,6 +298,10 @@ proc jidra::verilog::module {cell spec} {
             error "$cell: function for '$port', which is no output"
         }
     }
+    if {$liberty ne ""} {
+        lappend lines ""
+        lappend lines {*}[specify $cell $spec $library $liberty]
+    }
     lappend lines ""
     lappend lines "endmodule"
     return "[join $lines \n]\n"
@@ -139,22 +312,45 @@ proc jidra::verilog::module {cell spec} {
 # ----------------------------------------------------------------------------
 
 proc jidra::verilog::main {argv} {
+    variable here
+    set usage "usage: tclsh char/verilog.tcl TABLE OUTDIR \[-liberty LIB\] \[CELL ...\]"
     if {[llength $argv] < 2} {
-        error "usage: tclsh char/verilog.tcl TABLE OUTDIR \[CELL ...\]"
+        error $usage
     }
     set argv [lassign $argv table outdir]
+    set liberty ""
+    set names {}
+    while {[llength $argv] > 0} {
+        set argv [lassign $argv word]
+        if {$word ne "-liberty"} {
+            lappend names $word
+        } elseif {$liberty ne "" || [llength $argv] == 0} {
+            error $usage
+        } else {
+            set argv [lassign $argv liberty]
+        }
+    }
+
     set cells [load $table]
-    if {[llength $argv] == 0} {
-        set argv [dict keys $cells]
+    if {[llength $names] == 0} {
+        set names [dict keys $cells]
+    }
+
+    # The reader is sourced only here, so that tools which source this file
+    # for its table loader need not carry libread.tcl.
+    set library ""
+    if {$liberty ne ""} {
+        source [file join $here libread.tcl]
+        set library [jidra::libread::read $liberty]
     }
 
     # every module is made before any file is written
     set texts [dict create]
-    foreach cell $argv {
+    foreach cell $names {
         if {![dict exists $cells $cell]} {
             error "cell $cell is not in $table"
         }
-        dict set texts $cell [module $cell [dict get $cells $cell]]
+        dict set texts $cell [module $cell [dict get $cells $cell] $liberty $library]
     }
     file mkdir $outdir
     dict for {cell text} $texts {

@@ -28,23 +28,27 @@ the part stands as a row of ``signoff/pending``.
        of its pull-down branch in rail pins. dr_and2_1 has
        Y = CLK & A & B and Y_N = CLK & (A & B_N | A_N & (B | B_N)). The
        signoff configuration sets ``legal`` to exclude only X = X_N = 1.
-     - ``tests/verilog.test`` 1.2 and 1.4 drive the generated dr_and2_1 model
-       through all nine states of its input pairs, spacers included, and 1.6
-       shows that the same bench fails a model whose false rail is the
-       inverse of the true one. Signoff's logic check, which compares the
-       transistors with these functions, does not run yet, because it needs
-       the Liberty of the characterisation issue (row ``jidra:logic``).
+     - Signoff's logic check drives the extracted dr_and2_1 through every
+       input vector, spacers included, at tt and ss, and compares its rails
+       with the functions of the Liberty and Verilog views; it passes in the
+       signoff run of the characterisation change. ``tests/verilog.test``
+       1.2 and 1.4 drive the generated model through all nine states of its
+       input pairs, and 1.6 shows that the same bench fails a model whose
+       false rail is the inverse of the true one.
    * - R2
      - dr_enc_1 samples A at the rising edge, but a combinational model
        Y = CLK & A hides sampling errors.
      - high
      - dr_enc_1 is a sampler in the cell table (next state A, Y = CLK & IQ,
        Y_N = CLK & IQN), and its Verilog model is a posedge flip-flop.
-     - ``tests/verilog.test`` 1.3 and 1.4 show the model taking A at the
-       rising edge and holding it while CLK is high. Signoff's logic and
-       arcs checks wait for the Liberty (rows ``jidra:logic`` and
-       ``jidra:arcs``); the Icarus run of the routed block is not built yet
-       (row ``plan:test:icarus_rca8``).
+     - dr_enc_1's Liberty holds ``ff ("IQ","IQN")`` with next state A, and
+       setup and hold of A to the rising edge. Signoff's logic check passes
+       on it at tt and ss, and its arcs check finds the cell working at each
+       setup and hold of the tables and disturbed 30% short of it at tt, ss
+       and ff, in the signoff run of the characterisation change.
+       ``tests/verilog.test`` 1.3 and 1.4 show the model taking A at the
+       rising edge and holding it while CLK is high. The Icarus run of the
+       routed block is not built yet (row ``plan:test:icarus_rca8``).
    * - R3
      - The clock-tree tool takes no combinational CLK pin as a sink, so CLK
        stays one unbuffered net.
@@ -66,8 +70,13 @@ the part stands as a row of ``signoff/pending``.
        each drive one gate and B and B_N two. In the layout each rail's gates
        are neighbours joined by one poly bar at the same height as its
        partner's, with equal poly length (``cells/dr_and2_1``).
-     - The own check of rail pin capacitance within 2% in every Liberty file
-       is not written yet (row ``plan:check:rail_cap``); the balance check of
+     - ``char/railcap.tcl``, run by ``make railcap`` in CI, holds both rails
+       of every input pair within 2% in every Liberty file; its tests are
+       ``tests/railcap.test`` (a pair just under and just past 2%, the
+       unequal pair in both orders, a missing, garbled or incomplete Liberty
+       file, and the pending rows that keep a miss open). B and B_N of
+       dr_and2_1 differ by 4.5% to 6.3% through their wiring (row
+       ``railcap:dr_and2_1:B`` of ``signoff/pending``). The balance check of
        the routed block is not written yet (row ``plan:check:balance``).
    * - R6
      - A balance ratio of 1.10 lets a routed pair add more than the NED
@@ -111,8 +120,9 @@ the part stands as a row of ``signoff/pending``.
        transient, small constraint tables, one energy deck for all cells.
      - The measured times of ``make`` and ``make check`` in the README,
        with the energy bench's cycles, time points and session time per
-       corner on 2 cores; the characterisation counts come with the
-       characteriser.
+       corner on 2 cores, and the characteriser's ngspice runs, cycles and
+       time per cell and corner with the projection for release 0.1
+       (``doc/spec.rst``, section 7.5).
    * - R11
      - Matched sketches already reach NED 0.051 at ss, and the peaks depend
        on the previous vector.

@@ -543,3 +543,317 @@ The inverter's first hand calculation is 0.2% past its limit at ss. The step
 from 15 to 30 fF gives the expected C VPWR^2 within 0.6% at every corner, so
 the excess is the unloaded inverter's own: its output is moved by its input's
 edge through the gate-drain capacitance, which a loaded output barely feels.
+
+
+7. Characterisation
+===================
+
+7.1 Method
+----------
+
+``char/char.tcl`` characterises one cell at one corner in one ngspice
+process, in its own run folder under ``build/char/run``, with one thread. It
+reads the netlist that ``signoff extract`` writes, the kit's combined models
+and the cell's area from its LEF, and feeds ngspice through a pipe
+(``sim/ngspice.tcl``), so that the models are read once and a setup search
+can choose its next trial from the results before it. Any error line that
+ngspice prints, a measurement that finds no value, an output that does not
+reach 90% of VPWR or a rail that should stay low and passes 10% of VPWR fails
+the run, and no table is written. ``char/liberty.tcl`` then writes one
+Liberty file per corner from the results of every cell, and
+``char/verilog.tcl`` takes the specify delays from the typical one. The grid
+and stimulus are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Value
+   * - Input slews (20% to 80%)
+     - 0.01, 0.035, 0.12, 0.43 and 1.5 ns, each a straight ramp of slew / 0.6
+       from rail to rail
+   * - Output loads
+     - 0.5, 2.1, 8.9, 37.8 and 160 fF on both rails of every output; the
+       least is the kit's, the greatest the limit of sky130_fd_sc_hd__inv_1,
+       whose devices the output inverters copy
+   * - Thresholds
+     - delay at 50%, transition from 20% to 80% (the hd Liberty's)
+   * - Constraint tables
+     - 3 by 3, CLK slew by data slew, at 0.01, 0.12 and 1.5 ns, with 2.1 fF
+       on each rail
+   * - Simulator
+     - 10 ps first step, 100 ps longest step, ``trtol`` 0.01; a run of one
+       slew group at 2 ps gave transitions within 1.1% of these settings
+   * - Corners
+     - tt 1.80 V 25 C, ss 1.60 V 100 C, ff 1.95 V -40 C, as locked in
+       ``signoff/jidra.limits.toml``
+
+One transient per load holds every cycle of every slew, laid end to end. In
+each cycle the edges come one at a time: the rails that are set before CLK
+rise in the low phase, CLK rises 1 ns after them, the other rails rise in the
+high phase and the last one after them, CLK falls once the output has
+settled, and the rails fall after the precharge. A precharged cell has a
+cycle for every vector with its pairs set before CLK (the CLK arcs) and for
+every vector with each pair last (the data arcs). dr_enc_1 has four cycles
+per slew, which sample A after A was 0 and 1. The first cycle of each
+transient warms the cell up and is not measured.
+
+7.2 Views
+---------
+
+The arcs and constraints of each cell are given in the table below. Every
+delay is that of the slowest side state at its grid point, and its
+transition comes from the same cycle.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Group
+     - Content
+   * - dr_and2_1
+     - Y, Y_N from CLK
+     - ``combinational``, positive unate: cell_rise (evaluate, inputs set
+       before CLK rises) and cell_fall (precharge)
+   * - dr_and2_1
+     - Y, Y_N from a data rail
+     - ``combinational_rise``, positive unate: cell_rise and rise_transition
+       only, for each rail that can arrive last and raise that output; a
+       data rail falls only while CLK is low, when both outputs are already
+       low
+   * - dr_and2_1
+     - A, A_N, B, B_N to CLK
+     - ``setup_falling``, rise_constraint: the latest arrival before CLK
+       falls at which the output still reaches 90% of VPWR
+   * - dr_enc_1
+     - ``ff ("IQ","IQN")``
+     - clocked_on CLK, next_state A; Y = (CLK&IQ), Y_N = (CLK&IQN)
+   * - dr_enc_1
+     - Y, Y_N from CLK
+     - ``rising_edge`` (cell_rise) and ``falling_edge`` (cell_fall)
+   * - dr_enc_1
+     - A to CLK
+     - ``setup_rising`` and ``hold_rising``, each with rise_constraint and
+       fall_constraint: the new value (setup) or the old value (hold) must
+       be taken, with the CLK to output delay within 10% of its delay far
+       from the edge
+   * - both
+     - pins
+     - capacitance as charge over swing, averaged over every edge of the
+       pin in the run at 8.9 fF, rising and falling apart; CLK is a clock
+       pin
+   * - both
+     - internal_power
+     - on each output, from CLK: rise_power is the evaluation's energy from
+       VPWR less the load's C VPWR^2, fall_power the precharge's; on each
+       data input, the energy of its own edges in cycles where it raises no
+       output
+   * - both
+     - leakage_power
+     - CLK low with every rail a spacer, and CLK high with every valid
+       vector (dr_enc_1: CLK and A, all four)
+
+The setup of a data rail to the falling edge is searched in two steps. Every
+side state is searched at the middle point of the table, and the side state
+that needs most setup is searched at the other eight points. Each search
+brackets the setup between an offset at which CLK has fallen before the rail
+starts and one at which the output is at 90% before CLK starts to fall, and
+halves the bracket six times; the table holds the least offset found to
+work. The constrained rail arrives at least 2 ns after CLK starts to rise,
+because the floating precharged nodes droop while CLK is high. With the rail
+0.8 ns after CLK, the ss table left the output of the bench ``setup_fall``
+(whose rail arrives 1.5 ns after CLK) at 0.884 of VPWR, under the 0.9 it
+must reach; with 2 ns it reaches 0.947. The setup and hold of dr_enc_1 are searched in the same
+way at all nine points.
+
+CLK is a clock pin in every Liberty file, as in the kit's flip-flops. A
+combinational arc from CLK still carries the clock into the rails in static
+timing, so the routed block times its rails against the CLK tree that it
+builds, and its constraints say so.
+
+The leakage of a state with CLK high is read at the end of a 30 ns hold that
+follows the evaluation, with Gear's integration, and fails if it moves by more
+than 5% over the last 10 ns. An operating point is not used there, because the
+sense amplifier is bistable with CLK high and an operating point settled
+dr_and2_1 with A and B high half-way, at 18.8 uA (33,851 nW) where the
+evaluated cell draws 15 pA. With CLK low the precharge sets every node, and
+the operating point is used.
+
+7.3 Checks
+----------
+
+The Liberty files are checked by signoff and by the project's own checks, as
+given in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - What it holds
+   * - signoff logic
+     - the transistors against the rail functions of the Verilog and
+       Liberty views, every input vector, spacers included, at tt and ss
+   * - signoff liberty
+     - OpenSTA and Yosys read every file; pins, area and arcs agree with the
+       other views; every specify delay lies in its table's range
+   * - signoff arcs
+     - delays and transitions within 5% or 2 ps of ngspice at one grid point
+       and at bends, setup and hold of dr_enc_1 working at the table and
+       disturbed 30% short of it, capacitance, energy and leakage within a
+       factor of 1.35
+   * - signoff rebuilt
+     - the committed Liberty, LEF and Verilog against the ones just built
+   * - ``char/railcap.tcl`` (``make railcap``)
+     - both rails of every input pair within 2% in capacitance,
+       rise_capacitance and fall_capacitance, in every Liberty file
+   * - bench ``setup_fall``, rows ``setup_fall_works`` and
+       ``setup_fall_disturbed``
+     - dr_and2_1 at the middle point of each setup_falling table, in both
+       side states, in a deck written apart from the characteriser: the
+       output reaches 90% of VPWR at the setup and does not 30% short of it
+   * - ``tests/second.test``
+     - the CLK to Y delay and transition at the middle point and A's
+       capacitance of the typical Liberty against a deck written apart from
+       the characteriser, at a 1 ps step, within 5%, 5% and 15%
+
+Signoff leaves the setup of dr_and2_1 to the falling edge unsimulated: with
+``precharge = "!CLK"`` no input sequence it may drive lets a rail rise while
+CLK falls. The bench ``setup_fall`` stands in, and the item is the row
+``own:arcs:dr_and2_1/setup_falling`` of ``signoff/pending``.
+
+7.4 Results
+-----------
+
+The figures of each cell at the middle point of the grid (0.12 ns slew and
+8.9 fF, the kit's grid point 0.1225 ns and 8.9 fF) are given in the table
+below, beside sky130_fd_sc_hd__and2_1 and dfxtp_1 from the kit's Liberty.
+They are read from the committed Liberty files, which ``make libs`` of this
+change wrote. Delays are the slowest side state's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Figure
+     - tt
+     - ss
+     - ff
+     - Kit, tt
+   * - dr_and2_1
+     - CLK to Y rise (evaluate), ps
+     - 321
+     - 544
+     - 223
+     - and2_1 A to X rise: 179
+   * - dr_and2_1
+     - CLK to Y fall (precharge), ps
+     - 426
+     - 645
+     - 318
+     - and2_1 A to X fall: 195
+   * - dr_and2_1
+     - A last to Y rise, ps
+     - 326
+     - 545
+     - 230
+     - 
+   * - dr_and2_1
+     - Y rise transition, ps
+     - 146
+     - 215
+     - 120
+     - and2_1 X: 102
+   * - dr_and2_1
+     - setup of A to CLK fall, ps
+     - 230
+     - 399
+     - 158
+     - 
+   * - dr_and2_1
+     - capacitance A, A_N, B, B_N, CLK, fF
+     - 0.82, 0.81, 1.33, 1.26, 4.81
+     - 0.80, 0.80, 1.30, 1.24, 4.65
+     - 0.84, 0.83, 1.36, 1.29, 4.93
+     - and2_1 A: 1.46
+   * - dr_and2_1
+     - cell leakage, pW
+     - 29.6
+     - 31.1
+     - 49.2
+     - and2_1: 2.7
+   * - dr_enc_1
+     - CLK to Y rise, A = 1, ps
+     - 252
+     - 410
+     - 179
+     - dfxtp_1 CLK to Q rise: 370
+   * - dr_enc_1
+     - CLK to Y_N rise, A = 0, ps
+     - 459
+     - 792
+     - 293
+     - dfxtp_1 CLK to Q fall: 346
+   * - dr_enc_1
+     - setup of A, rise and fall, ps
+     - 27, -75
+     - -14, -116
+     - 47, -55
+     - 
+   * - dr_enc_1
+     - hold of A, rise and fall, ps
+     - 54, 174
+     - 121, 277
+     - 29, 129
+     - 
+   * - dr_enc_1
+     - capacitance A, CLK, fF
+     - 0.62, 6.37
+     - 0.61, 6.14
+     - 0.62, 6.56
+     - dfxtp_1 D, CLK: 1.68, 1.79
+
+A jidra rail is slower than the kit's AND because the sense amplifier must
+flip before the output inverter switches, and its precharge goes through the
+same two stages. dr_enc_1 decides A = 0 against a reference branch a third
+of MN_A's strength, so Y_N rises about 200 ps after Y would. Its rising
+setup and its hold of a falling A are the largest: a late 1 must still beat
+the reference, and an early 0 must not let the reference win before the
+sense amplifier has latched.
+
+7.5 Run counts and time
+-----------------------
+
+The run counts and times of ``make -j6 libs`` of this change on this machine
+(8 cores, six characterisations at once) are given in the table below, from
+the ``times`` of each result in ``build/char/CORNER/CELL.tcl``. A run is one
+transient or one set of operating points in the cell's single ngspice
+process.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Runs
+     - Cycles per load
+     - Searches
+     - Model load (s)
+     - Grid (s)
+     - Constraints (s)
+     - Total tt, ss, ff (s)
+   * - dr_and2_1
+     - 20
+     - 60
+     - 40
+     - @AND_LOAD@
+     - @AND_GRID@
+     - @AND_CONS@
+     - @AND_TOTAL@
+   * - dr_enc_1
+     - 13
+     - 20
+     - 36
+     - @ENC_LOAD@
+     - @ENC_GRID@
+     - @ENC_CONS@
+     - @ENC_TOTAL@
+

@@ -16,7 +16,7 @@ proc near {a b tolerance} {
 
 # runs the generator on a table; returns {exit-code output deck-text}
 proc generate {table} {
-    set dir [scratch_project bench/energy.tcl char/verilog.tcl \
+    set dir [scratch_project bench/energy.tcl char/verilog.tcl sim/ngspice.tcl \
         cells/dr_and2_1/dr_and2_1.cdl cells/dr_enc_1/dr_enc_1.cdl]
     if {$table ne ""} {
         file copy $table [file join $dir table.tcl]

@@ -1,0 +1,203 @@
+#!/usr/bin/env tclsh
+# ----------------------------------------------------------------------------
+# setup_fall.tcl    dr_and2_1 at and short of its Liberty setup to CLK fall
+# ----------------------------------------------------------------------------
+#
+# usage: tclsh bench/setup_fall.tcl   (under signoff, from the project root)
+
+namespace eval jidra::setup_fall {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+
+    variable cell  dr_and2_1
+    variable pairs {{A A_N} {B B_N}}
+
+    # middle point of the constraint table, and the load it was taken at
+    variable slew  0.12
+    variable load  2.1f
+
+    # the cell must work at the setup and be disturbed 30% short of it
+    variable short 0.7
+}
+
+source [file join $jidra::setup_fall::root char libread.tcl]
+source [file join $jidra::setup_fall::root sim ngspice.tcl]
+
+proc jidra::setup_fall::env {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        error "$name is not set; the bench runs under signoff"
+    }
+    return $::env($name)
+}
+
+# the setup of every data pin from the corner's Liberty, at the middle point
+proc jidra::setup_fall::setups {corner} {
+    variable root
+    variable cell
+    variable slew
+    set paths [glob -nocomplain -directory [file join $root lib] jidra__${corner}_*.lib]
+    if {[llength $paths] != 1} {
+        error "[llength $paths] Liberty files for corner $corner in lib/, where one is needed"
+    }
+    set library [jidra::libread::read [lindex $paths 0]]
+    set group [jidra::libread::cell $library $cell]
+    set result [dict create]
+    foreach pin [jidra::libread::pins $group] {
+        foreach timing [jidra::libread::timings [jidra::libread::pin $group $pin]] {
+            if {[dict get $timing timing_type] ne "setup_falling"} continue
+            set table [dict get $timing tables rise_constraint]
+            if {[lindex [dict get $table index_1] 1] != $slew || [lindex [dict get $table index_2] 1] != $slew} {
+                error "$pin: the middle point of its setup table is not at $slew ns"
+            }
+            dict set result $pin [jidra::libread::middle $table]
+        }
+    }
+    return $result
+}
+
+# ----------------------------------------------------------------------------
+# Deck
+# ----------------------------------------------------------------------------
+
+# One cycle per data pin, side state and offset: CLK rises, the other pair's
+# rail rises 0.5 ns later, the pin 1 ns after that, and CLK falls so that
+# its 50% point comes the offset after the pin's.  Both outputs are probed
+# and the higher one counts, so the bench needs no rail function.
+proc jidra::setup_fall::deck {setups vdd} {
+    variable cell
+    variable pairs
+    variable slew
+    variable load
+    variable short
+    set ramp [expr {$slew / 0.6}]
+    set period 8.0
+    set waves [dict create]
+    foreach pin {A A_N B B_N CLK} {
+        dict set waves $pin [list 0 0]
+    }
+    set probes {}
+    set t 1.0
+    foreach pair $pairs {
+        set others [lindex $pairs [expr {1 - [lsearch -exact $pairs $pair]}]]
+        foreach pin $pair {
+            if {![dict exists $setups $pin]} {
+                error "$pin has no setup_falling table"
+            }
+            foreach side $others {
+                foreach factor [list 1.0 $short] {
+                    set offset [expr {$factor * [dict get $setups $pin]}]
+                    set t0 $t
+                    set ts [expr {$t0 + 0.5}]
+                    set tp [expr {$t0 + 1.5}]
+                    set tf [expr {$tp + $ramp / 2.0 + $offset - $ramp / 2.0}]
+                    set tdown [expr {$tf + $ramp + 2.0}]
+                    dict lappend waves CLK {*}[edge $t0 $ramp 0 $vdd] {*}[edge $tf $ramp $vdd 0]
+                    dict lappend waves $side {*}[edge $ts $ramp 0 $vdd] {*}[edge $tdown $ramp $vdd 0]
+                    dict lappend waves $pin {*}[edge $tp $ramp 0 $vdd] {*}[edge [expr {$tdown + 0.5}] $ramp $vdd 0]
+                    set name [string tolower peak_${pin}_${side}_[expr {$factor == 1.0 ? "at" : "short"}]]
+                    lappend probes "meas tran ${name}_y max v(y) from=${tp}n to=[expr {$tdown}]n"
+                    lappend probes "meas tran ${name}_yn max v(y_n) from=${tp}n to=[expr {$tdown}]n"
+                    set t [expr {$t + $period}]
+                }
+            }
+        }
+    }
+    set ports [jidra::sim::subckt_ports [env SIGNOFF_NETLIST] $cell]
+    set nodes {}
+    foreach port $ports {
+        switch -- $port {
+            VPWR - VPB {lappend nodes vpwr}
+            VGND - VNB {lappend nodes 0}
+            default    {lappend nodes [string tolower $port]}
+        }
+    }
+    set lines {}
+    lappend lines "* setup of $cell to the falling edge of CLK"
+    lappend lines ".include [env SIGNOFF_HEADER]"
+    lappend lines ".include [env SIGNOFF_NETLIST]"
+    lappend lines "vpwr vpwr 0 $vdd"
+    dict for {pin points} $waves {
+        lappend lines "v[string tolower $pin] [string tolower $pin] 0 pwl($points)"
+    }
+    lappend lines "x1 $nodes $cell"
+    lappend lines "cy y 0 $load"
+    lappend lines "cyn y_n 0 $load"
+    lappend lines ".control"
+    lappend lines "tran 5p ${t}n 0 10p"
+    lappend lines {*}$probes
+    lappend lines "quit"
+    lappend lines ".endc"
+    lappend lines ".end"
+    return "[join $lines \n]\n"
+}
+
+proc jidra::setup_fall::edge {start ramp from to} {
+    return [list ${start}n $from [expr {$start + $ramp}]n $to]
+}
+
+# ----------------------------------------------------------------------------
+# Main
+# ----------------------------------------------------------------------------
+
+proc jidra::setup_fall::main {} {
+    variable pairs
+    set corner [env SIGNOFF_CORNER]
+    set vdd    [env SIGNOFF_VDD]
+    set dir    [env SIGNOFF_DIR]
+    set setups [setups $corner]
+    set text [deck $setups $vdd]
+    set handle [open [file join $dir setup_fall.sp] w]
+    puts -nonewline $handle $text
+    close $handle
+
+    set here [pwd]
+    cd $dir
+    set code [catch {exec ngspice -b setup_fall.sp 2>@1} output]
+    cd $here
+    set handle [open [file join $dir setup_fall.out] w]
+    puts $handle $output
+    close $handle
+    if {$code} {
+        error "ngspice failed (see setup_fall.out)"
+    }
+    foreach line [split $output \n] {
+        if {[jidra::sim::fault $line]} {
+            error "ngspice: [string trim $line]"
+        }
+    }
+
+    # least level reached at the setup, greatest reached short of it
+    set names {}
+    foreach pair $pairs {
+        set others [lindex $pairs [expr {1 - [lsearch -exact $pairs $pair]}]]
+        foreach pin $pair {
+            foreach side $others {
+                foreach when {at short} {
+                    set base [string tolower peak_${pin}_${side}_$when]
+                    lappend names ${base}_y ${base}_yn
+                    lappend cases [list $pin $side $when $base]
+                }
+            }
+        }
+    }
+    set values [jidra::sim::values [split $output \n] $names]
+    set works 1e9
+    set disturbed -1e9
+    foreach entry $cases {
+        lassign $entry pin side when base
+        set level [expr {max([dict get $values ${base}_y], [dict get $values ${base}_yn]) / $vdd}]
+        if {$when eq "at"} {
+            set works [expr {min($works, $level)}]
+        } else {
+            set disturbed [expr {max($disturbed, $level)}]
+        }
+    }
+    puts [format "works_level = %.4f" $works]
+    puts [format "disturbed_level = %.4f" $disturbed]
+}
+
+if {[info exists argv0] && [file tail $argv0] eq "setup_fall.tcl"} {
+    if {[catch {jidra::setup_fall::main} message]} {
+        puts stderr "setup_fall.tcl: $message"
+        exit 1
+    }
+}

@@ -1,0 +1,216 @@
+#!/usr/bin/env tclsh
+# ----------------------------------------------------------------------------
+# railcap.tcl    equal Liberty capacitance on both rails of an input
+# ----------------------------------------------------------------------------
+#
+# usage: tclsh char/railcap.tcl [-pending FILE] TABLE LIB ...
+
+namespace eval jidra::railcap {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+
+    # Unequal loads on the two rails of an input leak the data in the
+    # energy of the cell that drives them (design review, finding R5).
+    variable limit      1.02
+    variable attributes {capacitance rise_capacitance fall_capacitance}
+
+    variable compared 0
+    variable over     0
+    variable errors   0
+
+    # greatest ratio of each pair over every file and attribute
+    variable worst [dict create]
+}
+
+source [file join $jidra::railcap::root char verilog.tcl]
+source [file join $jidra::railcap::root char libread.tcl]
+
+# ----------------------------------------------------------------------------
+# Report
+# ----------------------------------------------------------------------------
+
+proc jidra::railcap::line {status path cell pair attribute text} {
+    puts [format "%-5s  %s  %-10s  %-8s  %-16s  %s" \
+        $status $path $cell $pair $attribute $text]
+}
+
+proc jidra::railcap::error_line {path cell pair attribute message} {
+    variable errors
+    incr errors
+    line error $path $cell $pair $attribute $message
+}
+
+# a capacitance as a positive number
+proc jidra::railcap::value {cell pin attribute} {
+    set text [jidra::libread::attribute [jidra::libread::pin $cell $pin] $attribute]
+    if {![regexp $jidra::libread::number $text]} {
+        error "$attribute of $pin is '$text', not a number"
+    }
+    ::scan $text %g number
+    if {$number <= 0} {
+        error "$attribute of $pin is $text, not positive"
+    }
+    return $number
+}
+
+# ----------------------------------------------------------------------------
+# Check
+# ----------------------------------------------------------------------------
+
+proc jidra::railcap::check {path cells} {
+    variable limit
+    variable attributes
+    variable compared
+    variable over
+    variable worst
+
+    if {[catch {jidra::libread::read $path} library]} {
+        error_line $path - - - $library
+        return
+    }
+    dict for {name spec} $cells {
+        if {[catch {jidra::libread::cell $library $name} cell]} {
+            error_line $path $name - - "no cell $name in the Liberty file"
+            continue
+        }
+        set inputs [jidra::verilog::field $name $spec inputs]
+        foreach pair [jidra::verilog::field $name $spec pairs] {
+            lassign $pair true false
+            if {$true ni $inputs || $false ni $inputs} {
+                continue
+            }
+            set label $true/$false
+            foreach attribute $attributes {
+                if {[catch {
+                    list [value $cell $true $attribute] [value $cell $false $attribute]
+                } values]} {
+                    error_line $path $name $label $attribute $values
+                    continue
+                }
+                lassign $values a b
+                set ratio [expr {max($a, $b) / min($a, $b)}]
+                incr compared
+                set key ${name}_$true
+                if {![dict exists $worst $key] || $ratio > [dict get $worst $key]} {
+                    dict set worst $key $ratio
+                }
+                set status ok
+                if {$ratio > $limit} {
+                    set status over
+                    incr over
+                }
+                line $status $path $name $label $attribute \
+                    [format "%.10f  %.10f  %.5f" $a $b $ratio]
+            }
+        }
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Pending rows
+# ----------------------------------------------------------------------------
+
+# Rows keyed railcap:CELL:PIN in the pending list keep that pair's miss
+# open, as signoff's own rows do; a row under which no pair is over fails,
+# so that the list never outlives the miss.
+proc jidra::railcap::rows {path} {
+    if {![file readable $path]} {
+        error "no pending list $path"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set rows [dict create]
+    foreach line [split $text \n] {
+        set key [lindex [regexp -inline {^\S+} $line] 0]
+        if {[string match railcap:* $key]} {
+            set fields [split $key :]
+            if {[llength $fields] != 3 || [string trim [string range $line [string length $key] end]] eq ""} {
+                error "$path: row '$key' is not railcap:CELL:PIN with a reason"
+            }
+            dict set rows [lindex $fields 1]_[lindex $fields 2] $key
+        }
+    }
+    return $rows
+}
+
+# 1 when a pair is over without a row, or a row stands over no miss
+proc jidra::railcap::settle {path} {
+    variable worst
+    variable limit
+    set rows [rows $path]
+    set failed 0
+    dict for {key ratio} $worst {
+        if {$ratio <= $limit} continue
+        if {[dict exists $rows $key]} {
+            puts "open   [dict get $rows $key]: worst ratio [format %.5f $ratio], kept open by $path"
+        } else {
+            puts "fail   $key: worst ratio [format %.5f $ratio] and no row in $path"
+            set failed 1
+        }
+    }
+    dict for {key row} $rows {
+        if {![dict exists $worst $key]} {
+            puts "fail   $row: no such pair was compared; remove the row"
+            set failed 1
+        } elseif {[dict get $worst $key] <= $limit} {
+            puts "fail   $row: the pair is within [format %g [expr {($limit - 1) * 100}]]%; remove the row"
+            set failed 1
+        }
+    }
+    return $failed
+}
+
+# ----------------------------------------------------------------------------
+# Main
+# ----------------------------------------------------------------------------
+
+proc jidra::railcap::main {argv} {
+    variable limit
+    variable compared
+    variable over
+    variable errors
+    variable worst
+
+    set pending {}
+    if {[lindex $argv 0] eq "-pending"} {
+        set pending [lindex $argv 1]
+        set argv [lrange $argv 2 end]
+        if {$pending eq ""} {
+            error "-pending needs a file"
+        }
+    }
+    if {[llength $argv] < 2} {
+        error "usage: tclsh char/railcap.tcl \[-pending FILE\] TABLE LIB ..."
+    }
+    set libraries [lassign $argv table]
+    set cells [jidra::verilog::load $table]
+    if {[dict size $cells] == 0} {
+        error "cell table $table holds no cell"
+    }
+
+    foreach path $libraries {
+        check $path $cells
+    }
+
+    set files   [llength $libraries]
+    set percent [format %g [expr {($limit - 1) * 100}]]
+    puts "railcap: $files Liberty [expr {$files == 1 ? "file" : "files"}],\
+        $compared comparisons, [expr {$compared - $over}] within $percent%,\
+        $over over, $errors not read"
+    if {$compared == 0 && $errors == 0} {
+        error "no cell of $table has a pair of rail inputs"
+    }
+
+    if {$pending ne ""} {
+        return [expr {[settle $pending] || $errors > 0}]
+    }
+    return [expr {$over > 0 || $errors > 0}]
+}
+
+if {[info exists argv0] && [file tail $argv0] eq "railcap.tcl"} {
+    if {[catch {jidra::railcap::main $argv} result]} {
+        puts stderr "railcap.tcl: $result"
+        exit 1
+    }
+    exit $result
+}
