@@ -57,6 +57,12 @@ namespace eval jidra::char {
     # bisection steps of every setup and hold search, after the bracket
     variable steps 6
 
+    # Below its setup to the falling edge the output's peak drops by about
+    # 1% of VPWR per ps at tt, and a second simulation whose rails arrive at
+    # other times puts the edge a few ps away, so that setup is written
+    # with a guard: the greater of these, in ns and as a share
+    variable guard {0.005 0.05}
+
     # a constraint holds while the clock-to-output delay is within this
     # share of its delay far from the edge
     variable degrade 0.10
@@ -453,7 +459,6 @@ proc jidra::char::transient {sessionVar description cycles end vdd probes} {
 # the window edges and the charge of every input edge
 proc jidra::char::cycle_probes {probesVar cycle description vdd} {
     variable full
-    variable quiet
     variable gap
     upvar 1 $probesVar probes
     set output [dict get $cycle output]
@@ -666,9 +671,6 @@ proc jidra::char::search_cycle {description search x settle} {
 # its least working offset
 proc jidra::char::searches {sessionVar description searches settle vdd} {
     variable steps
-    variable full
-    variable quiet
-    variable degrade
     upvar 1 $sessionVar session
 
     # first the bracket, both ends in one transient
@@ -736,10 +738,7 @@ proc jidra::char::works {top others late vdd} {
 
 # one transient holding a cycle per trial; returns whether each works
 proc jidra::char::trial {sessionVar description trials settle vdd} {
-    variable full
-    variable quiet
     variable degrade
-    variable gap
     upvar 1 $sessionVar session
     set cycles {}
     foreach entry $trials {
@@ -826,7 +825,6 @@ proc jidra::char::leakage_states {description} {
 # that a long precharge reaches.
 proc jidra::char::leakage {sessionVar description vdd} {
     variable hold
-    variable drift
     upvar 1 $sessionVar session
     set r [ramp [lindex $::jidra::char::slews 0]]
     set states [leakage_states $description]
@@ -941,9 +939,6 @@ proc jidra::char::characterise {table netlist lef cell corner rundir} {
     variable constraint_slews
     variable constraint_load
     variable settle
-    variable gap
-    variable full
-
     set cells [jidra::verilog::load $table]
     if {![dict exists $cells $cell]} {
         error "cell $cell is not in $table"
@@ -963,17 +958,31 @@ proc jidra::char::characterise {table netlist lef cell corner rundir} {
     set session [jidra::sim::open_session $rundir [deck $description $netlist $corner]]
     set times [dict create load [expr {([clock milliseconds] - $started) / 1000.0}]]
     set code [catch {
-        # delay grid: one transient per load holds every slew and cycle
+        # side states of the data arcs, from every cycle at the middle point
+        set middle [expr {[llength $slews] / 2}]
+        set keep {}
+        if {[dict get $description kind] eq "precharged"} {
+            set keep [side_states session $description [lindex $slews $middle] \
+                [lindex $loads [expr {[llength $loads] / 2}]] $wait $vdd]
+            incr runs
+        }
+
+        # delay grid: one transient per load holds every slew; every cycle
+        # at the middle slew, elsewhere the CLK cycles and the kept states
         set sequence {}
         set owners {}
         set first [lindex [delay_cycles $description [lindex $slews 0] $wait] 0]
         lappend sequence $first
         lappend owners {}
-        foreach slew $slews si [lsort -integer [lrange [lsearch -all $slews *] 0 end]] {
+        set si 0
+        foreach slew $slews {
             foreach cycle [delay_cycles $description $slew $wait] {
-                lappend sequence $cycle
-                lappend owners $si
+                if {$si == $middle || [kept $cycle $keep]} {
+                    lappend sequence $cycle
+                    lappend owners $si
+                }
             }
+            incr si
         }
         lassign [place $sequence 0.5] placed end
         set probes {}
@@ -1077,6 +1086,50 @@ proc jidra::char::characterise {table netlist lef cell corner rundir} {
     return $result
 }
 
+# The data arcs of a cell with n pairs have n 2^n side states, so only the
+# middle slew holds them all: a first transient at the middle point finds
+# the slowest cycle of every data arc, and the other slews run those alone,
+# beside every CLK cycle.  Returns {trigger-pin high} of each kept cycle.
+proc jidra::char::side_states {sessionVar description slew load wait vdd} {
+    upvar 1 $sessionVar session
+    set cycles [delay_cycles $description $slew $wait]
+    lassign [place [concat [lrange $cycles 0 0] $cycles] 0.5] placed end
+    set probes {}
+    set marks {}
+    foreach cycle [lrange $placed 1 end] {
+        lappend marks [cycle_probes probes $cycle $description $vdd]
+    }
+    set commands {}
+    foreach output [dict get $description outputs] {
+        lappend commands "alter cl_[node $output] = [format %.6gp $load]"
+    }
+    jidra::sim::send session [join $commands \n]
+    set values [transient session $description $placed $end $vdd $probes]
+    set figures_list {}
+    foreach cycle [lrange $placed 1 end] mark $marks {
+        lappend figures_list [cycle_figures $cycle $mark $values $vdd $load]
+    }
+    return [slowest_states $figures_list]
+}
+
+# the trigger and side state of the slowest cycle of every data arc
+proc jidra::char::slowest_states {figures_list} {
+    set keep {}
+    dict for {key arc} [slowest $figures_list] {
+        lassign $key output related edge
+        if {$related eq "CLK" || [dict get $arc kind] ne "last"} continue
+        lappend keep [list $related [dict get $arc high]]
+    }
+    return [lsort -unique $keep]
+}
+
+proc jidra::char::kept {cycle keep} {
+    if {[dict get $cycle kind] ne "last"} {
+        return 1
+    }
+    return [expr {[list [lindex [dict get $cycle trigger] 0] [dict get $cycle high]] in $keep}]
+}
+
 # tables of every arc, energy and pin from the figures of every cycle;
 # per_load is a list (by load) of dicts slew index -> figures of each cycle
 proc jidra::char::reduce {description per_load} {
@@ -1110,9 +1163,15 @@ proc jidra::char::reduce {description per_load} {
                 dict lappend cycles [list $si $li] $figures
                 if {$li != $nl / 2} continue
                 foreach entry [dict get $figures pins] {
+                    if {$si == $ns / 2} {
+                        dict lappend charges [list [dict get $entry pin] [dict get $entry dir]] [dict get $entry charge]
+                    }
+                }
+                # the CLK cycles hold every vector at every slew
+                if {[dict get $figures kind] ne "clk"} continue
+                foreach entry [dict get $figures pins] {
                     set pin [dict get $entry pin]
                     set dir [dict get $entry dir]
-                    dict lappend charges [list $pin $dir] [dict get $entry charge]
                     if {[dict exists $entry energy] && ![dict get $entry trigger]} {
                         dict lappend pin_energy [list $pin $dir $si] [dict get $entry energy]
                     }
@@ -1225,7 +1284,6 @@ proc jidra::char::constraint_searches {description result {sides {}}} {
     variable constraint_slews
     variable constraint_load
     variable gap
-    variable settle
     set li [lsearch -exact -real $loads $constraint_load]
     set middle [expr {[llength $slews] / 2}]
     set searches {}
@@ -1260,12 +1318,19 @@ proc jidra::char::constraint_searches {description result {sides {}}} {
                     }
                     foreach state $states {
                         lassign $state high output
+                        # a bracket that surely works: the pin's latest full
+                        # level at this slew, in any side state measured there
                         set reach {}
                         foreach figures [dict get $result cycles [list $si $li]] {
-                            if {[dict get $figures related] eq $pin && [dict get $figures high] eq $high} {
+                            if {[dict get $figures related] eq $pin
+                                    && ($reach eq "" || [dict get $figures rise_full] > $reach)} {
                                 set reach [dict get $figures rise_full]
                             }
                         }
+                        if {$reach eq ""} {
+                            error "$pin is never the last input at slew $data_slew ns"
+                        }
+                        set reach [expr {1.5 * $reach}]
                         lappend searches [dict create name "$pin setup to CLK fall at $clock_slew/$data_slew ns with {$high}" \
                             kind setup_falling pin $pin edge rise clock_slew $clock_slew data_slew $data_slew \
                             high $high output $output lo $lo hi [expr {$reach + $r1 / 2.0 + $gap}]]
@@ -1301,13 +1366,19 @@ proc jidra::char::constraint_searches {description result {sides {}}} {
 }
 
 # constraint tables: rows by CLK slew, columns by data slew; each entry is
-# the least offset found to work
+# the least offset found to work, a setup to the falling edge with its guard
 proc jidra::char::constraint_tables {done} {
     variable constraint_slews
+    variable guard
+    lassign $guard least share
     set groups [dict create]
     foreach search $done {
         set key [list [dict get $search pin] [dict get $search kind] [dict get $search edge]]
-        dict set groups $key [list [dict get $search clock_slew] [dict get $search data_slew]] [dict get $search hi]
+        set value [dict get $search hi]
+        if {[dict get $search kind] eq "setup_falling"} {
+            set value [expr {$value + max($least, $share * abs($value))}]
+        }
+        dict set groups $key [list [dict get $search clock_slew] [dict get $search data_slew]] $value
     }
     set tables {}
     dict for {key entries} $groups {

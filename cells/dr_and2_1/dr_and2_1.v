@@ -36,10 +36,10 @@ module dr_and2_1 (
         (posedge A_N => (Y_N +: A_N)) = (0.333);
         (posedge B => (Y_N +: B)) = (0.316);
         (posedge B_N => (Y_N +: B_N)) = (0.327);
-        $setup(posedge A, negedge CLK, 0.230);
-        $setup(posedge A_N, negedge CLK, 0.235);
-        $setup(posedge B, negedge CLK, 0.225);
-        $setup(posedge B_N, negedge CLK, 0.231);
+        $setup(posedge A, negedge CLK, 0.235);
+        $setup(posedge A_N, negedge CLK, 0.254);
+        $setup(posedge B, negedge CLK, 0.240);
+        $setup(posedge B_N, negedge CLK, 0.248);
     endspecify
 
 endmodule

@@ -98,6 +98,25 @@ gives the worst NED of each cell over its scenarios and corners, from
 dr_and2_1 passes with its inputs together and with B last; its A-last row and
 both rows of dr_enc_1 are over the limit and stand in `signoff/pending`.
 
+## Characterisation
+
+`make` characterises every cell at tt, ss and ff with `char/char.tcl`, one
+ngspice process per cell and corner, and writes `build/lib/`; the method,
+the arcs and the results are in `doc/spec.rst`, section 7. Signoff's logic,
+liberty and arcs checks pass on both cells at all three corners. Its arcs
+check does not simulate dr_and2_1's setup to the falling edge of CLK, and the
+bench `setup_fall` stands in for it (row `own:arcs:dr_and2_1/setup_falling`
+of `signoff/pending`). B and B_N of dr_and2_1 differ by more than 2% in
+capacitance (row `railcap:dr_and2_1:B`).
+
+The counts and times of the pilot run are given in the table below, from
+`taskset -c 0,1 make` in a fresh clone (2 cores, two characterisations at a
+time), read from the `runs` and `times` of each `build/char/CORNER/CELL.tcl`.
+A run is one transient or one set of operating points in the cell's single
+ngspice process.
+
+@PILOT@
+
 ## Measured times
 
 The times below were measured on this machine, which has 8 cores, in a fresh
