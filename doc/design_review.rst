@@ -75,7 +75,7 @@ the part stands as a row of ``signoff/pending``.
        ``tests/railcap.test`` (a pair just under and just past 2%, the
        unequal pair in both orders, a missing, garbled or incomplete Liberty
        file, and the pending rows that keep a miss open). B and B_N of
-       dr_and2_1 differ by 4.5% to 6.3% through their wiring (row
+       dr_and2_1 differ by 4.2% to 6.3% through their wiring (row
        ``railcap:dr_and2_1:B`` of ``signoff/pending``). The balance check of
        the routed block is not written yet (row ``plan:check:balance``).
    * - R6

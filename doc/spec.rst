@@ -588,15 +588,19 @@ and stimulus are given in the table below.
      - tt 1.80 V 25 C, ss 1.60 V 100 C, ff 1.95 V -40 C, as locked in
        ``signoff/jidra.limits.toml``
 
-One transient per load holds every cycle of every slew, laid end to end. In
+One transient per load holds the cycles of every slew, laid end to end. In
 each cycle the edges come one at a time: the rails that are set before CLK
 rise in the low phase, CLK rises 1 ns after them, the other rails rise in the
 high phase and the last one after them, CLK falls once the output has
 settled, and the rails fall after the precharge. A precharged cell has a
 cycle for every vector with its pairs set before CLK (the CLK arcs) and for
-every vector with each pair last (the data arcs). dr_enc_1 has four cycles
-per slew, which sample A after A was 0 and 1. The first cycle of each
-transient warms the cell up and is not measured.
+every vector with each pair last (the data arcs). A cell of n pairs has
+n 2^n data cycles, so only the middle slew runs them all. A first transient
+at the middle point (0.12 ns, 8.9 fF) finds the slowest cycle of every data
+arc, and the other slews run those cycles beside every CLK cycle (52 cycles
+per load for dr_and2_1 where all would be 60). dr_enc_1 has four cycles per
+slew, which sample A after A was 0 and 1. The first cycle of each transient
+warms the cell up and is not measured.
 
 7.2 Views
 ---------
@@ -640,14 +644,15 @@ transition comes from the same cycle.
    * - both
      - pins
      - capacitance as charge over swing, averaged over every edge of the
-       pin in the run at 8.9 fF, rising and falling apart; CLK is a clock
+       pin at the middle point, rising and falling apart, so that both rails
+       of a pair are measured over the same set of cycles; CLK is a clock
        pin
    * - both
      - internal_power
      - on each output, from CLK: rise_power is the evaluation's energy from
        VPWR less the load's C VPWR^2, fall_power the precharge's; on each
-       data input, the energy of its own edges in cycles where it raises no
-       output
+       data input, the energy of its own edges in the CLK cycles, where it
+       raises no output
    * - both
      - leakage_power
      - CLK low with every rail a spacer, and CLK high with every valid
@@ -658,18 +663,25 @@ side state is searched at the middle point of the table, and the side state
 that needs most setup is searched at the other eight points. Each search
 brackets the setup between an offset at which CLK has fallen before the rail
 starts and one at which the output is at 90% before CLK starts to fall, and
-halves the bracket six times; the table holds the least offset found to
-work. The constrained rail arrives at least 2 ns after CLK starts to rise,
-because the floating precharged nodes droop while CLK is high. With the rail
-0.8 ns after CLK, the ss table left the output of the bench ``setup_fall``
-(whose rail arrives 1.5 ns after CLK) at 0.884 of VPWR, under the 0.9 it
-must reach; with 2 ns it reaches 0.947. The setup and hold of dr_enc_1 are searched in the same
-way at all nine points.
+halves the bracket six times. The output's peak falls by about 1% of VPWR
+per ps below the setup at tt, and a second simulation whose rails arrive at
+other times finds the edge a few ps away (the bench ``setup_fall`` reached
+0.887 of VPWR at tt on tables written without a guard), so the table holds
+the least offset found to work plus the greater of 5 ps and 5%. The constrained rail arrives at least 2 ns after CLK starts to rise,
+because the floating precharged nodes droop while CLK is high. In the runs
+that set this, a table searched with the rail 0.8 ns after CLK left the
+output of the bench ``setup_fall`` (whose rail arrives 1.5 ns after CLK) at
+0.884 of VPWR at ss, under the 0.9 it must reach, and one searched with the
+rail 2 ns after CLK at 0.947. The setup and hold of dr_enc_1 are searched in the same
+way at all nine points and written without a guard, because signoff's arcs
+check simulates them.
 
-CLK is a clock pin in every Liberty file, as in the kit's flip-flops. A
-combinational arc from CLK still carries the clock into the rails in static
-timing, so the routed block times its rails against the CLK tree that it
-builds, and its constraints say so.
+CLK is marked a clock pin (``clock : "true"``) in every Liberty file, as
+the kit marks the clock pins of its flip-flops, so that a block defines its
+clock on the CLK net and no virtual clock is needed. Its combinational arcs
+still carry CLK's arrival into the rails, so a block that times them sees
+the evaluation launched by CLK's rising edge and the precharge by its
+falling edge.
 
 The leakage of a state with CLK high is read at the end of a 30 ns hold that
 follows the evaluation, with Gear's integration, and fails if it moves by more
@@ -765,15 +777,15 @@ change wrote. Delays are the slowest side state's.
      - and2_1 X: 102
    * - dr_and2_1
      - setup of A to CLK fall, ps
-     - 230
-     - 399
-     - 158
+     - 235
+     - 411
+     - 155
      - 
    * - dr_and2_1
      - capacitance A, A_N, B, B_N, CLK, fF
-     - 0.82, 0.81, 1.33, 1.26, 4.81
-     - 0.80, 0.80, 1.30, 1.24, 4.65
-     - 0.84, 0.83, 1.36, 1.29, 4.93
+     - 0.82, 0.81, 1.33, 1.26, 4.78
+     - 0.80, 0.79, 1.29, 1.23, 4.62
+     - 0.84, 0.83, 1.36, 1.29, 4.91
      - and2_1 A: 1.46
    * - dr_and2_1
      - cell leakage, pW
@@ -807,9 +819,9 @@ change wrote. Delays are the slowest side state's.
      - 
    * - dr_enc_1
      - capacitance A, CLK, fF
-     - 0.62, 6.37
-     - 0.61, 6.14
-     - 0.62, 6.56
+     - 0.62, 6.34
+     - 0.61, 6.10
+     - 0.62, 6.53
      - dfxtp_1 D, CLK: 1.68, 1.79
 
 A jidra rail is slower than the kit's AND because the sense amplifier must
@@ -823,37 +835,102 @@ sense amplifier has latched.
 7.5 Run counts and time
 -----------------------
 
-The run counts and times of ``make -j6 libs`` of this change on this machine
-(8 cores, six characterisations at once) are given in the table below, from
-the ``times`` of each result in ``build/char/CORNER/CELL.tcl``. A run is one
-transient or one set of operating points in the cell's single ngspice
-process.
+The run counts and times of the pilot run are given in the table below. It
+is ``taskset -c 0,1 make`` in a fresh clone of this change (2 cores, two
+characterisations at a time), and the figures are the ``runs`` and ``times``
+of each ``build/char/CORNER/CELL.tcl``. A run is one transient or one set of
+operating points in the cell's single ngspice process; a search is one setup
+or hold value.
 
 .. list-table::
    :header-rows: 1
 
    * - Cell
+     - Corner
      - Runs
      - Cycles per load
      - Searches
-     - Model load (s)
+     - Models (s)
      - Grid (s)
      - Constraints (s)
-     - Total tt, ss, ff (s)
+     - Total (s)
    * - dr_and2_1
-     - 20
-     - 60
+     - tt
+     - 21
+     - 52
      - 40
-     - @AND_LOAD@
-     - @AND_GRID@
-     - @AND_CONS@
-     - @AND_TOTAL@
+     - 10.4
+     - 44.1
+     - 26.6
+     - 82.1
+   * - dr_and2_1
+     - ss
+     - 21
+     - 52
+     - 40
+     - 9.5
+     - 46.9
+     - 30.9
+     - 88.2
+   * - dr_and2_1
+     - ff
+     - 21
+     - 52
+     - 40
+     - 9.1
+     - 41.0
+     - 28.6
+     - 79.7
    * - dr_enc_1
+     - tt
      - 13
      - 20
      - 36
-     - @ENC_LOAD@
-     - @ENC_GRID@
-     - @ENC_CONS@
-     - @ENC_TOTAL@
+     - 9.7
+     - 8.9
+     - 25.2
+     - 44.2
+   * - dr_enc_1
+     - ss
+     - 13
+     - 20
+     - 36
+     - 8.9
+     - 10.8
+     - 28.3
+     - 48.4
+   * - dr_enc_1
+     - ff
+     - 13
+     - 20
+     - 36
+     - 9.2
+     - 8.0
+     - 24.9
+     - 42.6
 
+The six processes took 385 s of one core, about 3.2 minutes on 2 cores. A
+grid cycle of dr_and2_1 costs about 0.16 s and a search about 0.7 s. For
+release 0.1 the projection counts dr_xor2_1 as dr_and2_1, and dr_maj3_1 and
+dr_xor3_1 at 3 pairs: 33 cycles in the first transient and 112 per load
+(32 at the middle slew, 20 at each other slew), and 72 searches (4 side
+states at the middle point and 8 other points for each of 6 rails). With
+the cost per cycle and per search of dr_and2_1 this gives about 160 s per
+three-input cell and corner, and about 200 s if the cost grows with the
+device count (24 devices against 19). All five cells at three corners then
+take 1,600 to 1,850 s of one core, 13 to 15.5 minutes on 2 cores, against
+the 15 minutes of the budget. The levers left, should the drawn cells
+need them, are the output's settling time, which is sized for 160 fF at
+every load, and one bisection step fewer (a search halves its bracket six
+times).
+
+7.6 Misses
+----------
+
+B and B_N of dr_and2_1 differ in capacitance by 4.2% to 6.3% in every
+Liberty file (4.6% to 6.2% at tt), over the 2% of the rail rule. Their gates
+are equal, two nfets of 0.42 by 0.15 um each; the extracted wiring of B is
+0.61 fF against 0.54 fF for B_N, with 0.18 against 0.13 fF to the substrate
+and 0.044 against 0.016 fF to CLK. The pair is the row
+``railcap:dr_and2_1:B`` of ``signoff/pending`` until the pin rework of the
+routed-block issue redraws these wires.

@@ -115,7 +115,19 @@ time), read from the `runs` and `times` of each `build/char/CORNER/CELL.tcl`.
 A run is one transient or one set of operating points in the cell's single
 ngspice process.
 
-@PILOT@
+| cell | corner | ngspice runs | time (s) |
+|---|---|---|---|
+| dr_and2_1 | tt | 21 | 82.1 |
+| dr_and2_1 | ss | 21 | 88.2 |
+| dr_and2_1 | ff | 21 | 79.7 |
+| dr_enc_1 | tt | 13 | 44.2 |
+| dr_enc_1 | ss | 13 | 48.4 |
+| dr_enc_1 | ff | 13 | 42.6 |
+
+The six processes took 385 s of one core. Counting the three-input cells of
+release 0.1 from these costs (`doc/spec.rst`, section 7.5), all five cells
+at three corners take an estimated 13 to 15.5 minutes on 2 cores, against
+the 15 minutes of the budget.
 
 ## Measured times
 
