@@ -131,23 +131,26 @@ the 15 minutes of the budget.
 
 ## Measured times
 
-The times below were measured on this machine, which has 8 cores, in a fresh
-clone: `time make` from an empty `build/`, then `time make check`. The 2-core
-figures come from the same commands under `taskset -c 0,1`.
+The times below were measured on this machine, which has 8 cores, in fresh
+clones of the characterisation change. On 2 cores (`taskset -c 0,1`), `time
+make` ran from an empty `build/` and then `time make check`; on 6 cores
+(`taskset -c 2-7`), `time bash .ci/run` ran the whole of CI at once. The two
+runs shared the machine.
 
-| command | 8 cores | 2 cores |
+| command | 2 cores | 6 cores |
 |---|---|---|
-| `make` | 7 s | 7 s |
-| `make check`, after `make` | 7 min 44 s | 14 min 52 s |
+| `make` | 6 min 33 s | |
+| `make check`, after `make` | 19 min 32 s | |
+| `bash .ci/run`, from a fresh clone | | 10 min 56 s |
 
-Most of `make check` is the sign-off run. On 2 cores its specification rows
-took 502 s and its planted fault 368 s. The decision-margin bench runs 35
-ngspice processes (3 corners and 32 mismatch samples at tt). The energy bench
-runs one ngspice process per corner, and the fault runs it again at every
-corner. Each process simulates 66 cycles of 4 ns (the 64 ordered pairs of a
-three-input cell and two warm-up cycles) with 19 supplies, 28,670 time
-points at the 10 ps step; on 2 cores, shared with the other runs, this took
-185 s at tt, 170 s at ss and 149 s at ff, and `bench/ned.tcl` took 8 s more
-each time. A later change, which starts each window's integral at its first
-sample, brought the script to 5 s on the tt data of that run, with the same
-figures.
+`make` is mostly characterisation (385 s of one core, section
+Characterisation above). Most of `make check` is the sign-off run. On 2 cores
+its specification rows took 596 s, its two planted faults 489 s, and its arcs
+and logic checks, which simulate every Liberty file again, 93 s and 44 s. The
+decision-margin bench runs 35 ngspice processes (3 corners and 32 mismatch
+samples at tt). The energy bench runs one ngspice process per corner, and the
+energy fault runs it again at every corner. Each process simulates 66 cycles
+of 4 ns (the 64 ordered pairs of a three-input cell and two warm-up cycles)
+with 19 supplies, 28,670 time points at the 10 ps step. In the energy bench's
+own change this took 185 s at tt, 170 s at ss and 149 s at ff on 2 cores,
+shared with the other runs.
