@@ -935,6 +935,38 @@ test char-13.6 {the bench deck is a legal schedule: no source moves back in time
 } -result {}
 
 # ----------------------------------------------------------------------------
+# Corners
+# ----------------------------------------------------------------------------
+
+# name, process, vdd and temp of every [[corner]] of the locked limits
+proc locked_corners {} {
+    set text [tcltest::viewFile [file join $::root signoff jidra.limits.toml]]
+    set corners {}
+    foreach block [lrange [split [string map {"\[\[corner\]\]" \x01} $text] \x01] 1 end] {
+        set entry {}
+        foreach key {name process vdd temp} {
+            if {![regexp -line "^${key}\\s*=\\s*\"?(\[^\"\\s\]+)\"?" $block -> value]} {
+                error "a corner of the limits has no $key"
+            }
+            dict set entry $key $value
+        }
+        lappend corners $entry
+    }
+    return $corners
+}
+
+test char-15.1 {the characteriser's corners are the locked ones, value for value} -body {
+    set result {}
+    foreach entry [locked_corners] {
+        set mine [jidra::char::corner [dict get $entry name]]
+        lappend result [expr {[dict get $mine process] eq [dict get $entry process]
+            && [dict get $mine vdd] == [dict get $entry vdd]
+            && [dict get $mine temp] == [dict get $entry temp]}]
+    }
+    list [llength $result] [lsort -unique $result]
+} -result {3 1}
+
+# ----------------------------------------------------------------------------
 # The planted fault of the setup bench
 # ----------------------------------------------------------------------------
 
