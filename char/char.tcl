@@ -57,10 +57,10 @@ namespace eval jidra::char {
     # bisection steps of every setup and hold search, after the bracket
     variable steps 6
 
-    # Below its setup to the falling edge the output's peak drops by about
-    # 1% of VPWR per ps at tt, and a second simulation whose rails arrive at
-    # other times puts the edge a few ps away, so that setup is written
-    # with a guard: the greater of these, in ns and as a share
+    # Below its setup to the falling edge the output's peak drops steeply,
+    # and a second simulation whose rails arrive at other times puts the
+    # edge a few ps away, so that setup is written with a guard: the
+    # greater of these, in ns and as a share
     variable guard {0.005 0.05}
 
     # a constraint holds while the clock-to-output delay is within this

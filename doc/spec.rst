@@ -582,8 +582,9 @@ and stimulus are given in the table below.
      - 3 by 3, CLK slew by data slew, at 0.01, 0.12 and 1.5 ns, with 2.1 fF
        on each rail
    * - Simulator
-     - 10 ps first step, 100 ps longest step, ``trtol`` 0.01; a run of one
-       slew group at 2 ps gave transitions within 1.1% of these settings
+     - 10 ps first step, 100 ps longest step, ``trtol`` 0.01; a run of the
+       0.43 ns slew group at tt and 0.5 fF with a 2 ps step gave every
+       transition within 1.1% of these settings
    * - Corners
      - tt 1.80 V 25 C, ss 1.60 V 100 C, ff 1.95 V -40 C, as locked in
        ``signoff/jidra.limits.toml``
@@ -663,18 +664,21 @@ side state is searched at the middle point of the table, and the side state
 that needs most setup is searched at the other eight points. Each search
 brackets the setup between an offset at which CLK has fallen before the rail
 starts and one at which the output is at 90% before CLK starts to fall, and
-halves the bracket six times. The output's peak falls by about 1% of VPWR
-per ps below the setup at tt, and a second simulation whose rails arrive at
-other times finds the edge a few ps away (the bench ``setup_fall`` reached
-0.887 of VPWR at tt on tables written without a guard), so the table holds
-the least offset found to work plus the greater of 5 ps and 5%. The constrained rail arrives at least 2 ns after CLK starts to rise,
-because the floating precharged nodes droop while CLK is high. In the runs
-that set this, a table searched with the rail 0.8 ns after CLK left the
-output of the bench ``setup_fall`` (whose rail arrives 1.5 ns after CLK) at
-0.884 of VPWR at ss, under the 0.9 it must reach, and one searched with the
-rail 2 ns after CLK at 0.947. The setup and hold of dr_enc_1 are searched in the same
-way at all nine points and written without a guard, because signoff's arcs
-check simulates them.
+halves the bracket six times. Below the setup the output's peak falls
+steeply (at tt from 0.96 to 0.44 of VPWR over the last 30% of the setup, in
+the bench ``setup_fall``), and a second simulation whose rails arrive at
+other times finds the edge a few ps away: on tables written without a guard
+the bench reached 0.887 of VPWR at tt. So the table holds the least offset
+found to work plus the greater of 5 ps and 5%.
+
+The constrained rail arrives at least 2 ns after CLK starts to rise, because
+the floating precharged nodes droop while CLK is high. In the runs that set
+this, a table searched with the rail 0.8 ns after CLK left the output of the
+bench ``setup_fall`` (whose rail arrives 1.5 ns after CLK) at 0.884 of VPWR
+at ss, under the 0.9 it must reach, and one searched with the rail 2 ns after
+CLK at 0.947. The setup and hold of dr_enc_1 are searched in the same way at
+all nine points and written without a guard, because signoff's arcs check
+simulates them.
 
 CLK is marked a clock pin (``clock : "true"``) in every Liberty file, as
 the kit marks the clock pins of its flip-flops, so that a block defines its
