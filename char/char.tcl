@@ -190,12 +190,9 @@ proc jidra::char::rising {description high} {
 # CLK falls, the output is given time to precharge, and the rails fall.
 # Times are in ns from the start of the cycle; an edge is {pin start ramp}.
 
-proc jidra::char::cycle {before after last r settle {clock_ramp {}} {fall_at {}}} {
+proc jidra::char::cycle {before after last r settle} {
     variable gap
     variable lead
-    if {$clock_ramp eq ""} {
-        set clock_ramp $r
-    }
     set rises {}
     set t 0.0
     foreach pin $before {
@@ -203,7 +200,7 @@ proc jidra::char::cycle {before after last r settle {clock_ramp {}} {fall_at {}}
         set t [expr {$t + $r + $gap}]
     }
     set t0 [expr {$t + $gap + ([llength $before] ? $lead : 0.0)}]
-    set t [expr {$t0 + $clock_ramp + $gap}]
+    set t [expr {$t0 + $r + $gap}]
     foreach pin $after {
         lappend rises [list $pin $t $r]
         set t [expr {$t + $r + $gap}]
@@ -214,12 +211,8 @@ proc jidra::char::cycle {before after last r settle {clock_ramp {}} {fall_at {}}
         lappend rises $trigger
         set t [expr {$t + $r + $gap}]
     }
-    if {$fall_at eq ""} {
-        set tf [expr {$t + $settle}]
-    } else {
-        set tf $fall_at
-    }
-    set quiet [expr {$tf + $clock_ramp + $settle}]
+    set tf [expr {$t + $settle}]
+    set quiet [expr {$tf + $r + $settle}]
     set falls {}
     set t $quiet
     foreach pin [concat $before $after $last] {
@@ -228,7 +221,7 @@ proc jidra::char::cycle {before after last r settle {clock_ramp {}} {fall_at {}}
     }
     set length [expr {$t + $gap}]
     return [dict create t0 $t0 tf $tf quiet $quiet length $length \
-        clock_ramp $clock_ramp ramp $r rises $rises falls $falls trigger $trigger]
+        clock_ramp $r rises $rises falls $falls trigger $trigger]
 }
 
 # the cycles of the delay grid at one slew: every vector with its pairs set
@@ -319,10 +312,8 @@ proc jidra::char::waveforms {inputs cycles vdd} {
             lassign $edge pin s r
             dict lappend edges $pin [list $s $r 0]
         }
-        if {![dict exists $cycle clock] || [dict get $cycle clock]} {
-            dict lappend edges CLK [list [dict get $cycle t0] [dict get $cycle clock_ramp] 1]
-            dict lappend edges CLK [list [dict get $cycle tf] [dict get $cycle clock_ramp] 0]
-        }
+        dict lappend edges CLK [list [dict get $cycle t0] [dict get $cycle clock_ramp] 1]
+        dict lappend edges CLK [list [dict get $cycle tf] [dict get $cycle clock_ramp] 0]
     }
     set result [dict create]
     dict for {pin list} $edges {
@@ -572,8 +563,7 @@ proc jidra::char::slowest {figures_list} {
             if {![dict exists $arcs $key] || $delay > [dict get $arcs $key delay]} {
                 dict set arcs $key [dict create delay $delay \
                     transition [dict get $figures ${edge}_transition] \
-                    high [dict get $figures high] kind [dict get $figures kind] \
-                    full [expr {$edge eq "rise" ? [dict get $figures rise_full] : {}}]]
+                    high [dict get $figures high] kind [dict get $figures kind]]
             }
         }
     }
@@ -633,7 +623,7 @@ proc jidra::char::search_cycle {description search x settle} {
             set t [expr {$t + $r2 + $gap}]
         }
         return [dict create t0 $t0 tf $tf quiet $quiet length [expr {$t + $gap}] \
-            clock_ramp $r1 ramp $r2 rises $rises falls $falls \
+            clock_ramp $r1 rises $rises falls $falls \
             trigger [list $pin $start $r2] output [dict get $search output]]
     }
 
@@ -663,7 +653,7 @@ proc jidra::char::search_cycle {description search x settle} {
         set length [expr {$quiet + $r2 + 2 * $gap}]
     }
     return [dict create t0 $t0 tf $tf quiet $quiet length $length \
-        clock_ramp $r1 ramp $r2 rises $rises falls $falls trigger {} \
+        clock_ramp $r1 rises $rises falls $falls trigger {} \
         output [lindex [dict get $description outputs] [expr {$expect ? 0 : 1}]]]
 }
 
@@ -1185,12 +1175,10 @@ proc jidra::char::reduce {description per_load} {
     dict for {key by_slew} $arcs {
         set delay {}
         set transition {}
-        set full {}
         set states {}
         for {set si 0} {$si < $ns} {incr si} {
             set row_d {}
             set row_t {}
-            set row_f {}
             for {set li 0} {$li < $nl} {incr li} {
                 if {![dict exists $by_slew $si $li]} {
                     error "arc $key has no figure at slew [lindex $slews $si] ns and load [lindex $loads $li] pF"
@@ -1198,16 +1186,14 @@ proc jidra::char::reduce {description per_load} {
                 set arc [dict get $by_slew $si $li]
                 lappend row_d [dict get $arc delay]
                 lappend row_t [dict get $arc transition]
-                lappend row_f [dict get $arc full]
                 lappend states [dict get $arc high]
             }
             lappend delay $row_d
             lappend transition $row_t
-            lappend full $row_f
         }
         lassign $key output related edge
         lappend tables [dict create output $output related $related edge $edge \
-            delay $delay transition $transition full $full \
+            delay $delay transition $transition \
             states [lsort -unique $states]]
     }
 

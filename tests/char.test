@@ -159,9 +159,9 @@ test char-2.3 {no two inputs move together in a delay cycle} -body {
     set overlaps
 } -result 0
 
-# a cycle of the edges given, with CLK left out
+# a cycle of the edges given, CLK high from 0 to 5 ns
 proc drawn {rises falls} {
-    dict create t0 0.0 tf 0.0 quiet 0.0 clock_ramp 0.1 clock 0 trigger {} \
+    dict create t0 0.0 tf 5.0 quiet 6.0 clock_ramp 0.1 trigger {} \
         rises $rises falls $falls
 }
 
@@ -293,16 +293,16 @@ set side_b  [measured Y_N A_N last {A_N B}   0.45 0.08 0.62 0.22 0.06]
 
 proc arc {list key} {
     set arc [dict get [jidra::char::slowest $list] $key]
-    list [dict get $arc delay] [dict get $arc transition] [dict get $arc high] [dict get $arc full]
+    list [dict get $arc delay] [dict get $arc transition] [dict get $arc high]
 }
 
 test char-4.1 {the slower side state gives the delay and its own transition} -body {
     arc [list $side_bn $side_b] {Y_N A_N rise}
-} -result {0.45 0.08 {A_N B} 0.62}
+} -result {0.45 0.08 {A_N B}}
 
 test char-4.2 {the slower side state wins in the other order too} -body {
     arc [list $side_b $side_bn] {Y_N A_N rise}
-} -result {0.45 0.08 {A_N B} 0.62}
+} -result {0.45 0.08 {A_N B}}
 
 test char-4.3 {a precharge after a data-last cycle counts under CLK} -body {
     set clock [measured Y_N CLK clk {A_N B_N} 0.30 0.10 0.40 0.20 0.05]
@@ -310,13 +310,13 @@ test char-4.3 {a precharge after a data-last cycle counts under CLK} -body {
     set arcs [jidra::char::slowest [list $clock $late]]
     list [lsort [dict keys $arcs]] [arc [list $clock $late] {Y_N CLK fall}] \
         [arc [list $late $clock] {Y_N CLK fall}]
-} -result {{{Y_N A_N rise} {Y_N CLK fall} {Y_N CLK rise}} {0.31 0.07 {A_N B} {}} {0.31 0.07 {A_N B} {}}}
+} -result {{{Y_N A_N rise} {Y_N CLK fall} {Y_N CLK rise}} {0.31 0.07 {A_N B}} {0.31 0.07 {A_N B}}}
 
 test char-4.4 {the CLK precharge keeps its own figures when it is the slower} -body {
     set clock [measured Y_N CLK clk {A_N B_N} 0.30 0.10 0.40 0.35 0.09]
     set late  [measured Y_N A_N last {A_N B} 0.45 0.08 0.62 0.31 0.07]
     list [arc [list $clock $late] {Y_N CLK fall}] [arc [list $late $clock] {Y_N CLK fall}]
-} -result {{0.35 0.09 {A_N B_N} {}} {0.35 0.09 {A_N B_N} {}}}
+} -result {{0.35 0.09 {A_N B_N}} {0.35 0.09 {A_N B_N}}}
 
 # a finished setup search of PIN in side state HIGH, least working offset HI
 proc search {pin high output hi} {
