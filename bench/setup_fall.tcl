@@ -58,13 +58,31 @@ proc jidra::setup_fall::setups {corner} {
 # Deck
 # ----------------------------------------------------------------------------
 
-# One cycle per data pin, side state and offset: CLK rises, the other pair's
-# rail rises 0.5 ns later, the pin 1 ns after that, and CLK falls so that
-# its 50% point comes the offset after the pin's.  Both outputs are probed
-# and the higher one counts, so the bench needs no rail function.
+# every data pin with each rail of the other pair, at the setup and short
+# of it, and the base of the names of its two probes
+proc jidra::setup_fall::cases {} {
+    variable pairs
+    set cases {}
+    foreach pair $pairs {
+        set others [lindex $pairs [expr {1 - [lsearch -exact $pairs $pair]}]]
+        foreach pin $pair {
+            foreach side $others {
+                foreach when {at short} {
+                    lappend cases [list $pin $side $when [string tolower peak_${pin}_${side}_$when]]
+                }
+            }
+        }
+    }
+    return $cases
+}
+
+# One cycle per case: CLK rises, the other pair's rail rises 0.5 ns later,
+# the pin 1 ns after that, and CLK falls so that its 50% point comes the
+# offset after the pin's; with equal ramps that is start to start.  Both
+# outputs are probed and the higher one counts, so the bench needs no rail
+# function.
 proc jidra::setup_fall::deck {setups vdd} {
     variable cell
-    variable pairs
     variable slew
     variable load
     variable short
@@ -76,30 +94,24 @@ proc jidra::setup_fall::deck {setups vdd} {
     }
     set probes {}
     set t 1.0
-    foreach pair $pairs {
-        set others [lindex $pairs [expr {1 - [lsearch -exact $pairs $pair]}]]
-        foreach pin $pair {
-            if {![dict exists $setups $pin]} {
-                error "$pin has no setup_falling table"
-            }
-            foreach side $others {
-                foreach factor [list 1.0 $short] {
-                    set offset [expr {$factor * [dict get $setups $pin]}]
-                    set t0 $t
-                    set ts [expr {$t0 + 0.5}]
-                    set tp [expr {$t0 + 1.5}]
-                    set tf [expr {$tp + $ramp / 2.0 + $offset - $ramp / 2.0}]
-                    set tdown [expr {$tf + $ramp + 2.0}]
-                    dict lappend waves CLK {*}[edge $t0 $ramp 0 $vdd] {*}[edge $tf $ramp $vdd 0]
-                    dict lappend waves $side {*}[edge $ts $ramp 0 $vdd] {*}[edge $tdown $ramp $vdd 0]
-                    dict lappend waves $pin {*}[edge $tp $ramp 0 $vdd] {*}[edge [expr {$tdown + 0.5}] $ramp $vdd 0]
-                    set name [string tolower peak_${pin}_${side}_[expr {$factor == 1.0 ? "at" : "short"}]]
-                    lappend probes "meas tran ${name}_y max v(y) from=${tp}n to=[expr {$tdown}]n"
-                    lappend probes "meas tran ${name}_yn max v(y_n) from=${tp}n to=[expr {$tdown}]n"
-                    set t [expr {$t + $period}]
-                }
-            }
+    foreach entry [cases] {
+        lassign $entry pin side when base
+        if {![dict exists $setups $pin]} {
+            error "$pin has no setup_falling table"
         }
+        set factor [expr {$when eq "at" ? 1.0 : $short}]
+        set offset [expr {$factor * [dict get $setups $pin]}]
+        set t0 $t
+        set ts [expr {$t0 + 0.5}]
+        set tp [expr {$t0 + 1.5}]
+        set tf [expr {$tp + $offset}]
+        set tdown [expr {$tf + $ramp + 2.0}]
+        dict lappend waves CLK {*}[edge $t0 $ramp 0 $vdd] {*}[edge $tf $ramp $vdd 0]
+        dict lappend waves $side {*}[edge $ts $ramp 0 $vdd] {*}[edge $tdown $ramp $vdd 0]
+        dict lappend waves $pin {*}[edge $tp $ramp 0 $vdd] {*}[edge [expr {$tdown + 0.5}] $ramp $vdd 0]
+        lappend probes "meas tran ${base}_y max v(y) from=${tp}n to=${tdown}n"
+        lappend probes "meas tran ${base}_yn max v(y_n) from=${tp}n to=${tdown}n"
+        set t [expr {$t + $period}]
     }
     set ports [jidra::sim::subckt_ports [env SIGNOFF_NETLIST] $cell]
     set nodes {}
@@ -139,7 +151,6 @@ proc jidra::setup_fall::edge {start ramp from to} {
 # ----------------------------------------------------------------------------
 
 proc jidra::setup_fall::main {} {
-    variable pairs
     set corner [env SIGNOFF_CORNER]
     set vdd    [env SIGNOFF_VDD]
     set dir    [env SIGNOFF_DIR]
@@ -167,22 +178,14 @@ proc jidra::setup_fall::main {} {
 
     # least level reached at the setup, greatest reached short of it
     set names {}
-    foreach pair $pairs {
-        set others [lindex $pairs [expr {1 - [lsearch -exact $pairs $pair]}]]
-        foreach pin $pair {
-            foreach side $others {
-                foreach when {at short} {
-                    set base [string tolower peak_${pin}_${side}_$when]
-                    lappend names ${base}_y ${base}_yn
-                    lappend cases [list $pin $side $when $base]
-                }
-            }
-        }
+    foreach entry [cases] {
+        set base [lindex $entry 3]
+        lappend names ${base}_y ${base}_yn
     }
     set values [jidra::sim::values [split $output \n] $names]
     set works 1e9
     set disturbed -1e9
-    foreach entry $cases {
+    foreach entry [cases] {
         lassign $entry pin side when base
         set level [expr {max([dict get $values ${base}_y], [dict get $values ${base}_yn]) / $vdd}]
         if {$when eq "at"} {
