@@ -116,22 +116,14 @@ proc jidra::liberty::corner_name {corner temp vdd} {
 proc jidra::liberty::header {name corner temp vdd slews loads constraint_slews} {
     set lines {}
     lappend lines "library (\"$name\") \{"
-    foreach {key value} {
-        technology          {("cmos");}
-        delay_model         {: "table_lookup";}
-        bus_naming_style    {: "%s[%d]";}
-        time_unit           {: "1ns";}
-        voltage_unit        {: "1V";}
-        leakage_power_unit  {: "1nW";}
-        current_unit        {: "1mA";}
-        pulling_resistance_unit {: "1kohm";}
-    } {
-        if {[string index $value 0] eq "("} {
-            lappend lines "    $key$value"
-        } else {
-            lappend lines "    $key $value"
-        }
-    }
+    lappend lines "    technology(\"cmos\");"
+    lappend lines "    delay_model : \"table_lookup\";"
+    lappend lines "    bus_naming_style : \"%s\[%d\]\";"
+    lappend lines "    time_unit : \"1ns\";"
+    lappend lines "    voltage_unit : \"1V\";"
+    lappend lines "    leakage_power_unit : \"1nW\";"
+    lappend lines "    current_unit : \"1mA\";"
+    lappend lines "    pulling_resistance_unit : \"1kohm\";"
     lappend lines "    capacitive_load_unit(1.0000000000, \"pf\");"
     lappend lines "    default_cell_leakage_power : 0.0000000000;"
     lappend lines "    default_fanout_load : 1.0000000000;"
