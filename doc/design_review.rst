@@ -74,10 +74,11 @@ the part stands as a row of ``signoff/pending``.
        of every input pair within 2% in every Liberty file; its tests are
        ``tests/railcap.test`` (a pair just under and just past 2%, the
        unequal pair in both orders, a missing, garbled or incomplete Liberty
-       file, and the pending rows that keep a miss open). B and B_N of
-       dr_and2_1 differ by 4.2% to 6.3% through their wiring (row
-       ``railcap:dr_and2_1:B`` of ``signoff/pending``). The balance check of
-       the routed block is not written yet (row ``plan:check:balance``).
+       file, and the pending rows that keep a miss open). ``make railcap``
+       finds B and B_N of dr_and2_1 4.2% to 6.3% apart through their wiring
+       (row ``railcap:dr_and2_1:B`` of ``signoff/pending``). The balance
+       check of the routed block is not written yet (row
+       ``plan:check:balance``).
    * - R6
      - A balance ratio of 1.10 lets a routed pair add more than the NED
        ceiling.
@@ -181,8 +182,9 @@ Each that held for the plan is entered here, with what was done.
        a margin of at least 0.40 V at every corner, at least 5 sigma of 32
        within-die samples at tt, and no wrong output pair at any corner or in
        any sample (``doc/spec.rst``, section 5.2). On the extracted layout it
-       passes all four. The within-die energy row, which will also fail a
-       sample with a wrong output pair, is not built yet (row
+       passes all four in the signoff run given in the specification,
+       section 4.3. The within-die energy row, which will also fail a sample
+       with a wrong output pair, is not built yet (row
        ``plan:bench:energy_wid``).
    * - 3
      - The 0.05 NED ceiling was spent twice: 0.03 on routing by the balance
@@ -199,5 +201,6 @@ Each that held for the plan is entered here, with what was done.
        15 fF, and the worse is judged (``doc/spec.rst``, section 5). Each
        ``ned_*`` row of the energy bench takes the larger NED of its two
        loads; ``tests/energy.test`` 3.3 shows a row taking the low load's
-       figure and another the high load's. In this landing the worse load is
-       0.5 fF in every row.
+       figure and another the high load's. In the signoff run given in
+       the specification, section 6.3, the worse load is 0.5 fF in every
+       row.

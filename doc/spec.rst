@@ -226,39 +226,48 @@ and mirrored DPDN branches. L is at least 0.15 um, W at least 0.36 um for
 nfets and 0.42 um for pfets, and a single nfet finger is at most 0.69 um wide
 in the template's nfet row. The sense-amplifier devices are sized up until
 the mean plus three standard deviations of NED over the 32 within-die samples
-at tt stays below 80% of the cell's NED limit (section 5.1). The sizes rest
-on the schematic study described below. The energy bench of section 6 judges
-the nominal NED of the extracted cells; the check of this rule, which needs
-the within-die deck, is not built yet.
+at tt stays below 80% of the cell's NED limit (section 5.1). The sizes come
+from a schematic-level study (section 4.2). The energy bench of section 6
+judges the nominal NED of the extracted cells; the check of this rule, which
+needs the within-die deck, is not built yet.
 
 4.2 Why these sizes
 -------------------
 
-The sizes were chosen by a schematic-level study in ngspice at tt, ss and ff
-(netlists with the kit's diffusion areas and no wiring, 5 fF on each output,
-CLK period 4 ns). The figures of this section come from that study, whose
-decks are not part of the repository; the figures of section 4.3 come from
-the extracted layout.
+The sizes were chosen in a schematic-level study in ngspice at tt, ss and ff,
+on netlists without wiring. The decks of that study are not part of the
+repository, so its figures are not quoted, and this section gives the reasons
+for the sizes as design intent. The figures that the repository makes on the
+extracted cells are those of section 4.3 and of sections 6 and 7.
 
-For dr_and2_1 every DPDN and sense-amplifier device is at the minimum width.
-The equaliser is long (L = 1.00 um): with a short one, every candidate of the
-study gave a wrong output when A arrived 0.5 ns after B, because the inner
-nodes, left below ground by the previous cycle, pulled one sense node down
-early and the equaliser then let the wrong side discharge. The foot level
-(MN_A, MN_AN and the two footer fingers) is 0.50 um wide, because it shares
-one diffusion with the footer, whose width sets the speed of evaluation. The
-output inverters follow the output stage of sky130_fd_sc_hd__and2_1.
+In dr_and2_1 the B level of the DPDN and the four sense-amplifier devices are
+0.42 by 0.15 um. The equaliser is long (L = 1.00 um) to keep it weak. When
+the input pairs arrive apart, inner nodes that the previous cycle left low
+can pull one sense node down early, and a strong equaliser would then let the
+wrong side discharge. The characterisation drives every vector with each pair
+arriving last, and a rail that should stay low and passes 10% of VPWR fails
+it (section 7.1). The footer, whose width sets the speed of evaluation, has
+two fingers of 0.50 um, and MN_A and MN_AN, in series with it, are drawn at
+the same width. The output inverters copy the output stage of
+sky130_fd_sc_hd__and2_1, an nfet of 0.65 um and a pfet of 1.00 um.
 
-For dr_enc_1 the decision is the design problem. A reference of about half
-the strength of MN_A, the first sketch, put the trip level of A within 0.2 V
-of VPWR and gave wrong outputs under mismatch, because T, F and Z are
-precharged to 1.0 to 1.4 V and MN_A then has little gate drive. MN_REF has the
-same W as MN_A and a longer L, a third of its current, so that both sides of
-the sense amplifier see the same drain junction. The offset of the
-sense-amplifier nfets dominated the trip spread at 0.42/0.15; the study's
-choice of 1.00/0.15 cannot be drawn as one finger in the nfet row, so the
-layout uses 0.65/0.23, the same gate area and so the same mismatch. The
-equaliser is the study's 0.42/0.50 scaled to the row's width, 0.65/0.75.
+In dr_enc_1 the decision is the design problem. While CLK is low, T, F and Z
+charge from the precharged sense nodes, and MN_A starts the evaluation with
+its source well above ground, which leaves it less gate drive than the level
+of A suggests. The reference must therefore be much weaker than MN_A, or the
+trip level of A moves towards VPWR and mismatch can let the reference win.
+MN_REF has the same W as MN_A and a longer L (1.00 against 0.15 um), so that
+both sides of the sense amplifier see the same drain junction.
+
+The sense-amplifier nfets are larger than in dr_and2_1, because their offset
+adds to the spread of the trip level. The gate area aimed for is that of a
+1.00 by 0.15 um device, which is wider than one finger of the nfet row allows
+(section 4.1). The layout uses 0.65 by 0.23 um, which has the same gate area
+within 1% and about the same mismatch. The equaliser is 0.65 by 0.75 um, at
+the width of the sense-amplifier nfets and about the W/L of a 0.42 by 0.50 um
+device. The margin and spread of the trip level that these sizes give on the
+extracted layout are those of section 4.3 (rows ``enc_margin`` and
+``enc_margin_sigma`` of the signoff run).
 
 4.3 Figures
 -----------
@@ -347,7 +356,8 @@ chip. Its rows are given in the table below; the bench is
 Mismatch is sampled at tt only, where signoff samples it. Five sigma gives
 about 3 wrong encoders in 10 million. The margin of 0.40 V at every corner
 stands in for the spread at ss and ff, where no samples are drawn; it is above
-five times the within-die sigma measured at tt.
+five times the within-die sigma that the signoff run gives at tt
+(section 4.3).
 
 
 6. Energy per cycle
@@ -932,9 +942,12 @@ times).
 ----------
 
 B and B_N of dr_and2_1 differ in capacitance by 4.2% to 6.3% in every
-Liberty file (4.6% to 6.2% at tt), over the 2% of the rail rule. Their gates
-are equal, two nfets of 0.42 by 0.15 um each; the extracted wiring of B is
-0.61 fF against 0.54 fF for B_N, with 0.18 against 0.13 fF to the substrate
-and 0.044 against 0.016 fF to CLK. The pair is the row
-``railcap:dr_and2_1:B`` of ``signoff/pending`` until the pin rework of the
-routed-block issue redraws these wires.
+Liberty file (4.6% to 6.2% at tt), as ``make railcap`` reports, over the 2%
+of the rail rule. Their gates are equal, two nfets of 0.42 by 0.15 um each,
+and the difference is in the wiring. Summed over the capacitors of each net
+in the extracted netlist that ``make extracted`` writes
+(``build/extracted/dr_and2_1.spice``), B carries 0.61 fF against 0.54 fF for
+B_N, of which 0.18 against 0.13 fF is to the substrate (VNB) and 0.044
+against 0.016 fF to CLK. The pair is the row ``railcap:dr_and2_1:B`` of
+``signoff/pending`` until the pin rework of the routed-block issue redraws
+these wires.
