@@ -62,10 +62,34 @@ if {$jidra::cell ne $name} {
 if {!$jidra::ports_made} {
     jidra::fail "$source did not declare its ports (jidra::make_ports)"
 }
-lassign $jidra::extent lo hi
+
+# ----------------------------------------------------------------------------
+# Outline
+# ----------------------------------------------------------------------------
+
+# Every shape lies inside the cell, but for what the template draws past
+# it: the nwell on both sides, the rails and wells above and below.
+set lo 0.0
+set hi 0.0
+dict for {layer box} $jidra::extent {
+    if {$layer ne "nwell"} {
+        lassign $box x1 y1 x2 y2
+        set lo [expr {min($lo, $x1)}]
+        set hi [expr {max($hi, $x2)}]
+    }
+}
 if {$lo < -1e-6 || $hi > $jidra::width + 1e-6} {
     jidra::fail [format "%s drawn from x = %.3f to %.3f um, outside its %.3f um width" \
         $name $lo $hi $jidra::width]
+}
+dict for {layer box} $jidra::extent {
+    lassign $box x1 y1 x2 y2
+    lassign [jidra::band $layer] bottom top
+    if {$y1 < $bottom - 1e-6 || $y2 > $top + 1e-6} {
+        set band [format "y = %.3f to %.3f um" $bottom $top]
+        jidra::fail [format "%s drawn on %s from y = %.3f to %.3f um, outside %s" \
+            $name $layer $y1 $y2 $band]
+    }
 }
 
 # ----------------------------------------------------------------------------

@@ -9,7 +9,17 @@ namespace eval jidra {
     variable cell   ""
     variable pins   {}
     variable ports_made 0
-    variable extent {0 0}
+    variable extent {}
+
+    # layers the template draws past the row's top or bottom, and how far,
+    # um; every other layer keeps within y = 0 to height
+    variable reach [dict create \
+        metal1 {-0.24  2.96}  \
+        locali {-0.085 2.805} \
+        viali  {-0.085 2.805} \
+        nwell  {0      2.91}  \
+        pwell  {-0.085 2.72}  \
+    ]
 }
 
 # ----------------------------------------------------------------------------
@@ -21,15 +31,20 @@ proc jidra::iu {um} {
     return [expr {int(round($um * 200.0))}]
 }
 
+# Each layer's bounding box is kept in extent, for the driver to check
+# against the cell outline.
 proc jidra::paint {layer x1 y1 x2 y2} {
     variable extent
     if {$x2 <= $x1 || $y2 <= $y1} {
         error "jidra: empty $layer box $x1 $y1 $x2 $y2"
     }
-    if {$layer ne "nwell"} {
-        lassign $extent lo hi
-        set extent [list [expr {min($lo, $x1)}] [expr {max($hi, $x2)}]]
+    set box [list $x1 $y1 $x2 $y2]
+    if {[dict exists $extent $layer]} {
+        lassign [dict get $extent $layer] bx1 by1 bx2 by2
+        set box [list [expr {min($bx1, $x1)}] [expr {min($by1, $y1)}] \
+                      [expr {max($bx2, $x2)}] [expr {max($by2, $y2)}]]
     }
+    dict set extent $layer $box
     magic::box values [iu $x1] [iu $y1] [iu $x2] [iu $y2]
     magic::paint $layer
 }
@@ -59,7 +74,7 @@ proc jidra::template {name sites} {
     }
     set cell  $name
     set pins  {}
-    variable extent {0 0}
+    variable extent {}
     variable ports_made 0
     set width [expr {$sites * $site}]
     set w     $width
@@ -102,6 +117,16 @@ proc jidra::template {name sites} {
     magic::property LEFclass CORE
     magic::property LEFsite unithd
     magic::property LEFsymmetry "X Y"
+}
+
+# y band a layer may take, as {bottom top}
+proc jidra::band {layer} {
+    variable reach
+    variable height
+    if {[dict exists $reach $layer]} {
+        return [dict get $reach $layer]
+    }
+    return [list 0 $height]
 }
 
 # ----------------------------------------------------------------------------
