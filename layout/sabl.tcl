@@ -72,7 +72,8 @@ proc jidra::sabl::core {xp size} {
     # the equaliser's pad sits just above the nfets, under the P track
     set y_eq [expr {$ntop + 0.275}]
     if {$y_eq > $m_p + 1e-9 || $pbot - 0.32 < $m_pn - 1e-9} {
-        error "jidra: core band too narrow for the P and P_N tracks (nfet top $ntop, pfet bottom $pbot)"
+        error [format "jidra: core band too narrow for the P and P_N tracks (nfet top %.3f, pfet bottom %.3f)" \
+            $ntop $pbot]
     }
 
     # sense amplifier gates run from nfet to pfet; the pfets keep the
