@@ -2,8 +2,9 @@
 # Makefile    jidra: build the cells, test them, sign them off
 # ----------------------------------------------------------------------------
 
-PDK_ROOT ?= /opt/pdk
-export PDK_ROOT
+PDK_ROOT  ?= /opt/pdk
+FLOW_HOME ?= /opt/orfs/flow
+export PDK_ROOT FLOW_HOME
 
 CELLS    := dr_and2_1 dr_enc_1
 CONFIG   := signoff/jidra.toml
@@ -23,10 +24,15 @@ EXTRACTED:= $(CELLS:%=build/extracted/%.spice)
 LIBS     := $(LIBRARIES:%=build/lib/%.lib)
 DECKS    := build/bench/energy.sp
 
+# the first routed block, through OpenROAD-flow-scripts
+BLOCK    := build/block/first
+ROUTED   := $(BLOCK)/results/sky130hd/first/base
+BLOCK_SOURCES := block/first/config.mk block/first/constraint.sdc block/first/hold.tcl block/first/cts.tcl
+
 LAYOUT_SOURCES := layout/template.tcl layout/devices.tcl layout/sabl.tcl layout/build.tcl
 CHAR_SOURCES   := char/char.tcl sim/ngspice.tcl char/verilog.tcl cells/table.tcl
 
-.PHONY: all layouts views extracted libs decks update test railcap check clean
+.PHONY: all layouts views extracted libs decks block pairs update test railcap check clean
 
 # a cell's sources sit in cells/CELL/CELL.*, so the stem appears twice
 .SECONDEXPANSION:
@@ -75,6 +81,26 @@ build/lib/jidra__%.lib: $$(foreach cell,$$(CELLS),build/char/$$(firstword $$(sub
 build/bench/energy.sp: bench/energy.tcl char/verilog.tcl sim/ngspice.tcl cells/table.tcl $(foreach cell,$(CELLS),cells/$(cell)/$(cell).cdl)
 	$(TCLSH) bench/energy.tcl cells/table.tcl $@
 
+# ----------------------------------------------------------------------------
+# Routed block
+# ----------------------------------------------------------------------------
+
+block: $(ROUTED)/6_final.gds
+
+$(BLOCK)/first.v $(BLOCK)/dont_touch.tcl &: cells/table.tcl block/first/netlist.tcl
+	$(TCLSH) block/first/netlist.tcl cells/table.tcl $(BLOCK)/first.v $(BLOCK)/dont_touch.tcl
+
+# every step again from the netlist, so no stale stage survives a change
+$(ROUTED)/6_final.gds: $(BLOCK)/first.v $(BLOCK)/dont_touch.tcl $(BLOCK_SOURCES) $(GDS) $(foreach cell,$(CELLS),cells/$(cell)/$(cell).lef) $(TYPICAL)
+	rm -rf $(BLOCK)/results $(BLOCK)/logs $(BLOCK)/reports $(BLOCK)/objects
+	cd $(BLOCK) && $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/first/config.mk \
+	    JIDRA_ROOT=$(CURDIR) JIDRA_BUILD=$(CURDIR)/$(BLOCK) NUM_CORES=$(JOBS) > flow.log 2>&1 \
+	    || { tail -n 20 flow.log; exit 1; }
+
+# rail capacitance of every pair from OpenROAD's extraction
+pairs: $(ROUTED)/6_final.gds
+	$(TCLSH) block/pairs.tcl cells/table.tcl $(ROUTED)/6_final.spef $(TYPICAL)
+
 $(GDS) $(LEF): | build
 build:
 	mkdir -p build
@@ -105,6 +131,8 @@ railcap:
 
 check:
 	$(MAKE) -j $(JOBS) all
+	$(MAKE) block
+	$(MAKE) pairs
 	$(MAKE) test
 	$(MAKE) railcap
 	signoff run $(CONFIG)
