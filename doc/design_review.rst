@@ -1,6 +1,6 @@
-=====================================
+=======================================
 jidra design review: findings and fixes
-=====================================
+=======================================
 
 1. Findings of the first review
 ===============================
@@ -55,7 +55,12 @@ the part stands as a row of ``signoff/pending``.
      - medium
      - A tree of the kit's clock buffers written into the block netlist and
        set dont_touch, its skew reported at every CLK pin.
-     - Not built yet: the routed-block run (row ``plan:block:rca8_exact``).
+     - In part. The first routed block (``block/first``, specification
+       section 8) carries a tree of sky130_fd_sc_hd__clkbuf_4 written into
+       its netlist, dont_touch through the flow, and signoff's routed check
+       passes on it in the signoff run of the change that added it. The
+       skew report at every CLK pin is not built yet; it comes with the
+       routed RCA (row ``plan:block:rca8_exact``).
    * - R4
      - A pending row for an unbuilt item makes signoff fail.
      - high
@@ -204,3 +209,55 @@ Each that held for the plan is entered here, with what was done.
        figure and another the high load's. In the signoff run given in
        the specification, section 6.3, the worse load is 0.5 fF in every
        row.
+
+3. Cases of the third review
+============================
+
+A third reading of the plan, made after the energy bench, raised the cases
+below. Each is entered here with what was done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 55
+
+   * - Case
+     - What held
+     - What was done
+   * - C1
+     - The energy matrix cannot run on every mismatch sample within the CI
+       budget.
+     - The full matrix runs at the three nominal corners (specification,
+       section 6). The within-die deck, which runs per cell only the
+       scenario and load that set its nominal worst NED, is not built yet
+       (row ``plan:bench:energy_wid``).
+   * - C2
+     - Magic's LEF writer put the li1 under a met1 pin into the pin's port,
+       so a router could reach the pin on its li1 and drop its own mcon on
+       or beside the cell's.
+     - The LEF views are written with ``lef write -toplayer`` (specification,
+       section 8.2). ``tests/layout.test`` 3.1 to 3.4 fail where a port of a
+       built or committed LEF lists li1 beside met1, and signoff's lef check
+       and the routed check of the first block pass in the signoff run of
+       the change that added the block. The met1 pin boxes at the rule's
+       places, with the complement at the pair offset, come with the rework
+       of the cells that follows that block.
+   * - C3
+     - Sizing chased an imbalance that sizing cannot fix.
+     - Not taken up yet. The rule of the specification, section 4.1, still
+       holds the mean plus three sigma of NED to 80% of the limit, and no
+       size of this release was changed for it. The nominal misses are rows
+       of ``signoff/pending`` that name the change to the network. Judging
+       the within-die part alone needs the within-die deck, which is not
+       built yet (row ``plan:bench:energy_wid``).
+   * - C4
+     - Straps inside a cell would collide with twins, CLK and shields.
+     - No cell of this release has straps. The rule of met1 inside a cell
+       (the rails and the pin boxes only) and the twins for flipped rows
+       come with the rework of the cells that follows the first routed
+       block.
+   * - C5
+     - The NED fault had no passing row to break.
+     - One NED row per cell and scenario, so ``ned_dr_and2_1_together``
+       passes, and the fault ``tests/faults/ned_bump.patch`` raises one of
+       its energies just past 0.02 and must fail it (specification,
+       section 6).

@@ -1,6 +1,6 @@
-=========================
+=================================
 jidra cell library: specification
-=========================
+=================================
 
 1. Design
 =========
@@ -52,7 +52,9 @@ across a junction with a kit cell. It is drawn by the Magic Tcl procedures of
    * - Devices
      - nfet_01v8 in the pwell, pfet_01v8_hvt in the nwell
    * - Pins
-     - li1, labelled in the top cell; supplies VPWR, VGND, VPB and VNB
+     - li1 or met1, labelled in the top cell; supplies VPWR, VGND, VPB and
+       VNB. The LEF port of a pin that reaches met1 is its met1 alone, and
+       its li1 is an obstruction (``lef write -toplayer``)
    * - Taps
      - none in the cell; sky130_fd_sc_hd__tapvpwrvgnd_1 in the rows
 
@@ -949,5 +951,136 @@ in the extracted netlist that ``make extracted`` writes
 (``build/extracted/dr_and2_1.spice``), B carries 0.61 fF against 0.54 fF for
 B_N, of which 0.18 against 0.13 fF is to the substrate (VNB) and 0.044
 against 0.016 fF to CLK. The pair is the row ``railcap:dr_and2_1:B`` of
-``signoff/pending`` until the pin rework of the routed-block issue redraws
-these wires.
+``signoff/pending`` until the pin rework that follows the first routed
+block (section 8) redraws these wires.
+
+8. Routed block
+===============
+
+8.1 Block
+---------
+
+The first routed block, ``first``, places every row cell of the library in a
+small dual-rail datapath, so that signoff's routed check (DRC and LVS of the
+block's GDS) runs in CI from the first cells on. Its netlist is written by
+``block/first/netlist.tcl`` from ``cells/table.tcl``. Each sampler takes one
+bit of the single-rail input ``a[7:0]``; each combinational cell of the table
+then follows 12 times, every instance fed with the oldest pairs of the pool
+that no instance has read yet, round the pool when all have been read. The
+pairs that no instance reads leave the block as ``y[k]`` and ``y_n[k]``.
+With dr_enc_1 and dr_and2_1 this gives 8 encoders and 12 AND gates in a
+reduction tree with 5 output pairs, and a cell added to the table joins the
+block without an edit of the script.
+
+CLK reaches every jidra cell through a tree of sky130_fd_sc_hd__clkbuf_4
+written into the netlist, each buffer driving at most 8 loads (3 leaves and a
+root for 20 cells). The block is built by ``make block`` with
+OpenROAD-flow-scripts on the sky130hd platform, with the library's committed
+LEF, its typical Liberty and the GDS of ``make`` added to the kit's views.
+The settings that differ from the platform's defaults are given in the table
+below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Value and reason
+   * - ``SYNTH_NETLIST_FILES``
+     - the written netlist; synthesis is skipped
+   * - ``CORE_UTILIZATION``, ``PLACE_DENSITY``
+     - 47%, 0.60
+   * - ``PRE_FLOORPLAN_TCL`` (``block/first/hold.tcl``)
+     - connects VPWR and VPB to VDD and VGND and VNB to VSS, then sets every
+       rail net, every clock net and every clock buffer dont_touch. The
+       supplies come first because ``global_connect`` skips a dont_touch
+       instance
+   * - ``PRE_CTS_TCL`` (``block/first/cts.tcl``)
+     - replaces ``clock_tree_synthesis``, which would rebuild the held tree
+       and stops on the dont_touch buffers (ODB-0370), and propagates the
+       clock through the written tree
+   * - ``SKIP_REPORT_METRICS``
+     - 1; ``report_metrics`` ended in a Tcl domain error on such a block
+   * - Tap cells
+     - the platform's, sky130_fd_sc_hd__tapvpwrvgnd_1 every 14 um
+
+The flow adds a buffer on each single-rail input (8
+sky130_fd_sc_hd__clkdlybuf4s50_1, chosen by its port buffering). No rail net
+and no clock net is buffered, resized or rerouted alone.
+
+8.2 Pins
+--------
+
+The LEF views are written with ``lef write -toplayer``. The port of a pin that
+reaches met1 (CLK, Y, Y_N and the rails) is then its met1 alone, and the li1
+beneath it is an obstruction; pins drawn on li1 alone (A, A_N, B, B_N) keep
+their li1 port. Where a port offers li1 beside met1, the router may reach the
+pin on its li1 and drop its own mcon on or beside the cell's. The same flow
+run on the LEF views of the characterisation change (commit ``ad7582a``,
+written without ``-toplayer``) ends with no violation in the detailed router,
+but signoff's routed check then finds 13 ct.1, 26 ct.1_a, 24 ct.1_b and 3
+ct.2 errors in the kit's KLayout deck, and 19 mcon.1 and 12 mcon.2 errors in
+Magic, all on the router's mcons at CLK, Y and Y_N. ``tests/layout.test``
+3.1 to 3.4 show that no port of a built or committed LEF lists li1 beside
+met1.
+
+The pin rules of the architecture (met1 pin boxes on the block's three-site
+grid, complement pins at the pair offset, no met1 inside a cell but the rails
+and the pin boxes, and a twin of each cell for flipped rows) are not applied
+yet. They come with the rework of the cells that follows this block.
+
+8.3 Results
+-----------
+
+The figures of this section are from ``make block`` and ``make pairs`` on the
+change that added the block, on 2 cores (``taskset -c 0,1``,
+``NUM_CORES=2``) and on 8; both runs gave the same database. The routing
+result is given in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Value
+   * - Die
+     - 39.3 by 39.3 um; 683 um2 of cells, 60% of the core after routing
+   * - Instances
+     - 8 dr_enc_1, 12 dr_and2_1, 4 clkbuf_4, 8 input buffers, taps and fill
+   * - Detailed-router violations
+     - 0
+   * - Wire length
+     - 769 um: met1 226, met2 497, met3 45, li1, met4 and met5 0
+   * - Vias
+     - 270: li1 to met1 81, met1 to met2 170, met2 to met3 19
+   * - Signoff routed check
+     - every row cell used as now drawn; Magic's DRC and the kit's KLayout
+       deck find no error; LVS matches 432 devices
+   * - Flow time
+     - 83 s on 2 cores, 77 s on 8
+
+``make pairs`` (``block/pairs.tcl``) reads the SPEF that the flow's final
+step extracts with OpenRCX and the platform's rules, and gives for every
+output pair of every instance the wire capacitance of each rail (ground and
+coupling, the D_NET total, checked against the sum of its CAP lines) and its
+pin capacitance (the typical Liberty capacitance of every input pin it
+reaches). A block output port adds no load. The ratio is the greater
+capacitance of the pair over the lesser. The worst and median ratios over the
+20 pairs are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ratio
+     - Worst
+     - Median
+   * - Total, wire and pins
+     - 1.593 (s5_dr_enc_1, 3.42 against 2.15 fF)
+     - 1.098
+   * - Wire alone
+     - 2.356 (s5_dr_enc_1, 2.10 against 0.89 fF)
+     - 1.170
+
+These ratios are the baseline of plain routing, which the balanced routing of
+release 0.2 must beat; no limit is set on them yet. The routed lengths of the
+rail with the largest wire capacitance, times the platform's capacitance per
+um of each layer, give a second figure for its wire capacitance
+(``tests/block.test``).

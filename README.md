@@ -16,7 +16,7 @@ what was done about each are in `doc/design_review.rst`.
 Two commands, from the root of a clone, build the library and test it:
 
     make          # layouts, LEF, extracted netlists, Liberty, Verilog, in build/
-    make check    # the project's tests and own checks, then the sign-off run
+    make check    # the routed block, the project's tests and own checks, then the sign-off run
 
 `make check` ends with the verdict of the sign-off command `signoff`. Only a
 last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every
@@ -44,7 +44,7 @@ Debian's, and every one of them is served by Debian's registry.
 | Netgen 1.5 | layout against schematic, inside `signoff` | installed with the machine |
 | KLayout 0.30 | the kit's DRC deck, inside `signoff` | installed with the machine |
 | ngspice 45 | characterisation (`char/`), benches inside `signoff`, the tests' second simulation | installed with the machine |
-| OpenROAD-flow-scripts | the routed block of the routed-block issue (`$FLOW_HOME`) | installed with the machine |
+| OpenROAD-flow-scripts, with OpenROAD and Yosys | the first routed block (`make block`, from `$FLOW_HOME`, default `/opt/orfs/flow`) | installed with the machine |
 | Icarus Verilog 13 | tests of the Verilog models | installed with the machine |
 | tclsh 8.6 with tcllib | layout driver, generators, tests (tcltest) | Debian packages tcl8.6 and tcllib |
 | GNU make, rsync, patch, git | build and CI | Debian packages |
@@ -60,6 +60,7 @@ ngspice models of `libs.tech/combined`.
 | `cells/CELL/` | `CELL.tcl` (Magic Tcl layout), `CELL.cdl` (schematic, written apart from the layout), `CELL.lef` and `CELL.v` (generated) |
 | `cells/table.tcl` | pins and rail functions of every cell |
 | `layout/` | template, device chains and wires, the SABL core, and the batch driver `build.tcl` |
+| `block/` | the first routed block (`block/first/`: netlist writer, flow configuration and hooks) and the rail capacitance report `pairs.tcl` |
 | `char/` | characteriser `char.tcl`, Liberty writer `liberty.tcl`, Liberty reader `libread.tcl`, rail capacitance check `railcap.tcl`, Verilog writer `verilog.tcl` |
 | `sim/ngspice.tcl` | the ngspice runner of the characteriser: one process in its own run folder, one thread, fed through a pipe |
 | `lib/` | Liberty, one file per corner (generated) |
@@ -128,6 +129,29 @@ The six processes took 385 s of one core. Counting the three-input cells of
 release 0.1 from these costs (`doc/spec.rst`, section 7.5), all five cells
 at three corners take an estimated 13 to 15.5 minutes on 2 cores, against
 the 15 minutes of the budget.
+
+## Routed block
+
+`make block` places and routes the block `first` (8 dr_enc_1 feeding 12
+dr_and2_1, with a written tree of sky130_fd_sc_hd__clkbuf_4 on CLK) through
+OpenROAD-flow-scripts on sky130hd, and signoff's routed check runs DRC and
+LVS on its GDS (`doc/spec.rst`, section 8). The figures below are from `make
+block` and `make pairs` on the change that added the block.
+
+| item | value |
+|---|---|
+| detailed-router violations | 0 |
+| wire length (um) | 769: met1 226, met2 497, met3 45 |
+| signoff routed check | Magic and KLayout DRC clean, LVS 432 devices match |
+| flow time | 83 s on 2 cores (`taskset -c 0,1`, `NUM_CORES=2`) |
+| true to complement total capacitance, worst | 1.593 (s5_dr_enc_1) |
+| true to complement total capacitance, median | 1.098 |
+| wire capacitance alone, worst and median | 2.356 and 1.170 |
+
+The ratios are taken over the 20 pairs of the block from OpenRCX's
+extraction in the flow's final step, with the typical Liberty's pin
+capacitances added. They are the baseline of plain routing; no limit is set
+on them yet.
 
 ## Measured times
 
