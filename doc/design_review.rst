@@ -6,9 +6,10 @@ jidra design review: findings and fixes
 ===============================
 
 The design review of the architecture lists thirteen findings, R1 to R13.
-The table below gives each with its failing case, its severity, the fix taken,
-and the test or run that covers it. Where that test is not built yet, the table says so, and
-the part stands as a row of ``signoff/pending``.
+The table below gives each with its failing case as the review states it,
+its severity, the fix taken, and the test or run that covers it. Where that
+test is not built yet, the table says so, and the part stands as a row of
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -160,7 +161,8 @@ the part stands as a row of ``signoff/pending``.
 =============================
 
 A second reading of the plan and the specification raised the cases below.
-Each that held for the plan is entered here, with what was done.
+Each that held for the plan is entered here, with what held as the reading
+states it and what was done.
 
 .. list-table::
    :header-rows: 1
@@ -214,7 +216,8 @@ Each that held for the plan is entered here, with what was done.
 ============================
 
 A third reading of the plan, made after the energy bench, raised the cases
-below. Each is entered here with what was done.
+below. Each is entered here with what held as the reading states it and
+what was done.
 
 .. list-table::
    :header-rows: 1

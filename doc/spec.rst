@@ -117,8 +117,9 @@ schematics (``cells/CELL/CELL.cdl``) are written apart from that table.
 dr_enc_1 is a flip-flop: IQ takes A at the rising edge of CLK and holds it
 while CLK is high. It has no static inverter. A drives the true side through
 MN_A; the false side has a reference branch MN_REF, whose gate is tied to
-VPWR, of about a third of MN_A's strength. With A = 1 the true side wins; with
-A = 0 only the reference conducts.
+VPWR. MN_REF has MN_A's width and a gate 1.00 um long against 0.15 um, so it
+is the weaker branch. With A = 1 the true side wins; with A = 0 only the
+reference conducts.
 
 3.2 dr_and2_1
 -------------
@@ -842,8 +843,9 @@ change wrote. Delays are the slowest side state's.
 
 A jidra rail is slower than the kit's AND because the sense amplifier must
 flip before the output inverter switches, and its precharge goes through the
-same two stages. dr_enc_1 decides A = 0 against a reference branch a third
-of MN_A's strength, so Y_N rises about 200 ps after Y would. Its rising
+same two stages. dr_enc_1 decides A = 0 against the weaker reference branch
+(0.42 by 1.00 um against MN_A's 0.42 by 0.15 um), so Y_N rises about 200 ps
+after Y would. Its rising
 setup and its hold of a falling A are the largest: a late 1 must still beat
 the reference, and an early 0 must not let the reference win before the
 sense amplifier has latched.
