@@ -325,8 +325,8 @@ results are described in section 6.
 The routing share follows from the balance ratio of 1.03: the ratio of the
 larger to the smaller total capacitance of the two rails of every routed
 pair. A ratio r on a rail of capacitance C adds about (r - 1) C VPWR^2 to one
-of the driving cell's cycles, which is 0.03 of its energy per cycle for
-C = 15 fF. The same check bounds each rail's coupling to rails of other pairs
+of the driving cell's cycles. The cycle's energy holds C VPWR^2 itself, so
+that share is at most r - 1, which is 0.03. The same check bounds each rail's coupling to rails of other pairs
 within that share, because coupling between pairs whose values differ draws
 charge that depends on both.
 
