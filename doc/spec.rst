@@ -595,9 +595,9 @@ and stimulus are given in the table below.
      - 3 by 3, CLK slew by data slew, at 0.01, 0.12 and 1.5 ns, with 2.1 fF
        on each rail
    * - Simulator
-     - 10 ps first step, 100 ps longest step, ``trtol`` 0.01; a run of the
-       0.43 ns slew group at tt and 0.5 fF with a 2 ps step gave every
-       transition within 1.1% of these settings
+     - 10 ps first step, 100 ps longest step, ``trtol`` 0.01;
+       ``tests/second.test`` holds the CLK to Y delay and transition of the
+       middle point within 5% of a separate deck with a 1 ps step
    * - Corners
      - tt 1.80 V 25 C, ss 1.60 V 100 C, ff 1.95 V -40 C, as locked in
        ``signoff/jidra.limits.toml``
@@ -678,18 +678,20 @@ that needs most setup is searched at the other eight points. Each search
 brackets the setup between an offset at which CLK has fallen before the rail
 starts and one at which the output is at 90% before CLK starts to fall, and
 halves the bracket six times. Below the setup the output's peak falls
-steeply (at tt from 0.96 to 0.44 of VPWR over the last 30% of the setup, in
-the bench ``setup_fall``), and a second simulation whose rails arrive at
-other times finds the edge a few ps away: on tables written without a guard
-the bench reached 0.887 of VPWR at tt. So the table holds the least offset
-found to work plus the greater of 5 ps and 5%.
+steeply (at tt from 0.9639 to 0.4427 of VPWR over the last 30% of the setup,
+in the bench ``setup_fall`` of the signoff run of the characterisation
+change), and a second simulation whose rails arrive at other times finds the
+edge a little away from the search's. So the table holds the least offset
+found to work plus the greater of 5 ps and 5%, and the bench ``setup_fall``
+holds the tables with the guard to 0.9 of VPWR. The runs without a guard that
+led to it were made while the characteriser was written, and their settings
+are not kept, so their figures are not quoted.
 
 The constrained rail arrives at least 2 ns after CLK starts to rise, because
-the floating precharged nodes droop while CLK is high. In the runs that set
-this, a table searched with the rail 0.8 ns after CLK left the output of the
-bench ``setup_fall`` (whose rail arrives 1.5 ns after CLK) at 0.884 of VPWR
-at ss, under the 0.9 it must reach, and one searched with the rail 2 ns after
-CLK at 0.947. The setup and hold of dr_enc_1 are searched in the same way at
+the floating precharged nodes droop while CLK is high, and a table searched
+with an earlier rail is too short for a rail that comes later. The runs that
+set the 2 ns were made while the characteriser was written, and their
+settings are not kept, so their figures are not quoted. The setup and hold of dr_enc_1 are searched in the same way at
 all nine points and written without a guard, because signoff's arcs check
 simulates them.
 
@@ -703,9 +705,9 @@ falling edge.
 The leakage of a state with CLK high is read at the end of a 30 ns hold that
 follows the evaluation, with Gear's integration, and fails if it moves by more
 than 5% over the last 10 ns. An operating point is not used there, because the
-sense amplifier is bistable with CLK high and an operating point settled
-dr_and2_1 with A and B high half-way, at 18.8 uA (33,851 nW) where the
-evaluated cell draws 15 pA. With CLK low the precharge sets every node, and
+sense amplifier is bistable with CLK high and an operating point can settle
+it half-way between its two states, where it draws a crossing current many
+orders above the evaluated cell's leakage. With CLK low the precharge sets every node, and
 the operating point is used.
 
 7.3 Checks
