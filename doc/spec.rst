@@ -678,9 +678,9 @@ that needs most setup is searched at the other eight points. Each search
 brackets the setup between an offset at which CLK has fallen before the rail
 starts and one at which the output is at 90% before CLK starts to fall, and
 halves the bracket six times. Below the setup the output's peak falls
-steeply (at tt from 0.9639 to 0.4427 of VPWR over the last 30% of the setup,
-in the bench ``setup_fall`` of the signoff run of the characterisation
-change), and a second simulation whose rails arrive at other times finds the
+steeply (at tt at least 0.9639 of VPWR at the setup and at most 0.4427 of
+VPWR 30% short of it, in the bench ``setup_fall`` of the signoff run of the
+characterisation change), and a second simulation whose rails arrive at other times finds the
 edge a little away from the search's. So the table holds the least offset
 found to work plus the greater of 5 ps and 5%, and the bench ``setup_fall``
 holds the tables with the guard to 0.9 of VPWR. The runs without a guard that
