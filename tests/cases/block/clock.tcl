@@ -1,0 +1,28 @@
+# ----------------------------------------------------------------------------
+# clock.tcl    test case: a sampler whose clock is none of its inputs
+# ----------------------------------------------------------------------------
+
+dict set jidra::table::cells dr_and2_1 {
+    kind     precharged
+    inputs   {A A_N B B_N CLK}
+    outputs  {Y Y_N}
+    pairs    {{A A_N} {B B_N} {Y Y_N}}
+    function {
+        Y   {CLK & A & B}
+        Y_N {CLK & (A & B_N | A_N & (B | B_N))}
+    }
+}
+
+dict set jidra::table::cells dr_enc_1 {
+    kind     sampler
+    inputs   {A CLK}
+    outputs  {Y Y_N}
+    pairs    {{Y Y_N}}
+    state    {IQ IQN}
+    next     A
+    clock    CK
+    function {
+        Y   {CLK & IQ}
+        Y_N {CLK & IQN}
+    }
+}

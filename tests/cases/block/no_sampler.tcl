@@ -1,0 +1,14 @@
+# ----------------------------------------------------------------------------
+# no_sampler.tcl    test case: a table with no sampler
+# ----------------------------------------------------------------------------
+
+dict set jidra::table::cells dr_and2_1 {
+    kind     precharged
+    inputs   {A A_N B B_N CLK}
+    outputs  {Y Y_N}
+    pairs    {{A A_N} {B B_N} {Y Y_N}}
+    function {
+        Y   {CLK & A & B}
+        Y_N {CLK & (A & B_N | A_N & (B | B_N))}
+    }
+}
