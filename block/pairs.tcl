@@ -132,7 +132,7 @@ proc jidra::pairs::spef {path} {
                     if {[llength $words] != 3 || ![string is double -strict $total]} {
                         error "$path:$number: D_NET line '$line' is not a name and a total"
                     }
-                    set net [expand $names $net]
+                    set net [expand $path $number $names $net]
                     dict set nets $net [dict create total [expr {$total * $scale}] \
                         ground 0.0 coupling 0.0 conn {}]
                     set part ""
@@ -155,6 +155,9 @@ proc jidra::pairs::spef {path} {
         switch -- $head {
             *CONN - *CAP - *RES {
                 set part $head
+            }
+            *D_NET {
+                error "$path:$number: net $net has no *END before the next D_NET"
             }
             *END {
                 set ground   [dict get $nets $net ground]
@@ -203,10 +206,10 @@ proc jidra::pairs::spef {path} {
 }
 
 # *12 or *12:A through the name map
-proc jidra::pairs::expand {names text} {
+proc jidra::pairs::expand {path number names text} {
     if {[regexp {^(\*[0-9]+)(:.*)?$} $text -> key rest]} {
         if {![dict exists $names $key]} {
-            error "name $key is not in the name map"
+            error "$path:$number: name $key is not in the name map"
         }
         return [dict get $names $key]$rest
     }
@@ -215,7 +218,7 @@ proc jidra::pairs::expand {names text} {
 
 proc jidra::pairs::connection {path number names words} {
     set kind [lindex $words 0]
-    set node [expand $names [lindex $words 1]]
+    set node [expand $path $number $names [lindex $words 1]]
     set direction [lindex $words 2]
     if {$direction ni {I O B}} {
         error "$path:$number: connection '[join $words]' has no direction I, O or B"
@@ -273,6 +276,9 @@ proc jidra::pairs::rows {outputs nets caps} {
                     set pins [expr {$pins + [dict get $caps $load_cell $load_pin]}]
                 }
                 lappend row $net [dict get $nets $net total] $pins
+            }
+            if {[lindex $row 1] eq [lindex $row 4]} {
+                error "$instance ($cell) drives both rails of [join $pair /] onto net [lindex $row 1]"
             }
             lappend rows $row
         }

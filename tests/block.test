@@ -654,7 +654,7 @@ test block-8.11 {a D_NET with no *END before the next D_NET fails and says so} -
 
 test block-8.12 {a name-map index that is not in the map fails} -body {
     failure {*}[pairs_report two.spef {{*I *10:B I} {*I *12:B I}}]
-} -result {1 {pairs: name *12 is not in the name map}}
+} -result {1 {pairs: case.spef:50: name *12 is not in the name map}}
 
 test block-8.13 {PIN_CAP other than NONE fails} -body {
     lassign [pairs_report two.spef {{"PIN_CAP NONE"} {"PIN_CAP INPUT_OUTPUT"}}] code output
