@@ -433,6 +433,17 @@ test block-4.8 {-fanout 1 fails} -body {
     list {*}[failure $code $output] [written $dir]
 } -result {1 {netlist: -fanout must be at least 2} {}}
 
+test block-4.9 {a sampler with an input pair fails} -body {
+    lassign [netlist paired_sampler] code output dir
+    list {*}[failure $code $output] [written $dir]
+} -result {1 {netlist: dr_enc_1: a sampler with input pairs has no place in this block} {}}
+
+test block-4.10 {a gate reading two pairs fails on one sampler and passes on two} -body {
+    lassign [netlist library -bits 1] code_one output dir_one
+    lassign [netlist library -bits 2] code_two - dir_two
+    list {*}[failure $code_one $output] [written $dir_one] $code_two [written $dir_two]
+} -result {1 {netlist: dr_and2_1 reads 2 pairs, more than the 1 of the samplers} {} 0 {dont_touch.tcl first.v}}
+
 # ----------------------------------------------------------------------------
 # Pair report helpers
 # ----------------------------------------------------------------------------
