@@ -969,12 +969,14 @@ small dual-rail datapath, so that signoff's routed check (DRC and LVS of the
 block's GDS) runs in CI from the first cells on. Its netlist is written by
 ``block/first/netlist.tcl`` from ``cells/table.tcl``. Each sampler takes one
 bit of the single-rail input ``a[7:0]``; each combinational cell of the table
-then follows 12 times, every instance fed with the oldest pairs of the pool
-that no instance has read yet, round the pool when all have been read. The
-pairs that no instance reads leave the block as ``y[k]`` and ``y_n[k]``.
-With dr_enc_1 and dr_and2_1 this gives 8 encoders and 12 AND gates in a
-reduction tree with 5 output pairs, and a cell added to the table joins the
-block without an edit of the script.
+then follows 12 times, every instance fed with the oldest pairs that no
+instance has read yet, and, once every pair has been read, with the pairs of
+the pool in turn from its first. The pairs that no instance reads leave the
+block as ``y[k]`` and ``y_n[k]``. With dr_enc_1 and dr_and2_1 this gives 8
+encoders and 12 AND gates: a reduction tree over the 8 encoders, then a
+chain that takes one encoder's pair at each gate, ending in one output
+pair. A cell added to the table joins the block without an edit of the
+script.
 
 CLK reaches every jidra cell through a tree of sky130_fd_sc_hd__clkbuf_4
 written into the netlist, each buffer driving at most 8 loads (3 leaves and a
@@ -1004,6 +1006,11 @@ below.
        clock through the written tree
    * - ``SKIP_REPORT_METRICS``
      - 1; ``report_metrics`` ended in a Tcl domain error on such a block
+   * - ``SKIP_ANTENNA_REPAIR``, ``SKIP_ANTENNA_REPAIR_POST_DRT``
+     - 1; a diode on one rail alone would load it more than its complement,
+       and the rails are dont_touch (the repair stops with ODB-0373 on
+       them). The detailed router's ``check_antennas`` still runs and its
+       count is reported
    * - Tap cells
      - the platform's, sky130_fd_sc_hd__tapvpwrvgnd_1 every 14 um
 
@@ -1037,8 +1044,8 @@ yet. They come with the rework of the cells that follows this block.
 
 The figures of this section are from ``make block`` and ``make pairs`` on the
 change that added the block, on 2 cores (``taskset -c 0,1``,
-``NUM_CORES=2``) and on 8; both runs gave the same database. The routing
-result is given in the table below.
+``NUM_CORES=2``) and on 8; both runs gave the same SPEF. The routing result
+is given in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -1051,15 +1058,18 @@ result is given in the table below.
      - 8 dr_enc_1, 12 dr_and2_1, 4 clkbuf_4, 8 input buffers, taps and fill
    * - Detailed-router violations
      - 0
+   * - Antenna violations after detailed routing
+     - 0 nets, 0 pins (``check_antennas``)
    * - Wire length
-     - 769 um: met1 226, met2 497, met3 45, li1, met4 and met5 0
+     - 687 um: met1 143, met2 336, met3 174, met4 32, li1 and met5 0
    * - Vias
-     - 270: li1 to met1 81, met1 to met2 170, met2 to met3 19
+     - 278: li1 to met1 80, met1 to met2 151, met2 to met3 43, met3 to
+       met4 4
    * - Signoff routed check
      - every row cell used as now drawn; Magic's DRC and the kit's KLayout
        deck find no error; LVS matches 432 devices
    * - Flow time
-     - 83 s on 2 cores, 77 s on 8
+     - 97 s on 2 cores, 65 s on 8
 
 ``make pairs`` (``block/pairs.tcl``) reads the SPEF that the flow's final
 step extracts with OpenRCX and the platform's rules, and gives for every
@@ -1077,14 +1087,17 @@ capacitance of the pair over the lesser. The worst and median ratios over the
      - Worst
      - Median
    * - Total, wire and pins
-     - 1.593 (s5_dr_enc_1, 3.42 against 2.15 fF)
-     - 1.098
+     - 1.316 (s4_dr_enc_1, 4.87 against 3.70 fF)
+     - 1.081
    * - Wire alone
-     - 2.356 (s5_dr_enc_1, 2.10 against 0.89 fF)
-     - 1.170
+     - 1.674 (s3_dr_enc_1, 1.96 against 1.17 fF)
+     - 1.142
 
 These ratios are the baseline of plain routing, which the balanced routing of
-release 0.2 must beat; no limit is set on them yet. The routed lengths of the
-rail with the largest wire capacitance, times the platform's capacitance per
-um of each layer, give a second figure for its wire capacitance
-(``tests/block.test``).
+release 0.2 must beat; no limit is set on them yet. The output pair
+``y[0]``, ``y_n[0]`` carries no pin load, so its total ratio is its wire
+ratio. The routed lengths of the rail with the largest wire capacitance
+(r13_n: met1 2.27, met2 5.22, met3 7.82 and met4 14.28 um), times the
+platform's capacitance per um of each layer, give 4.90 fF against the
+5.59 fF of the extraction; ``tests/block.test`` 9.1 holds the two within 35%
+of each other.

@@ -29,3 +29,8 @@ export SKIP_REPORT_METRICS = 1
 
 # the clock tree is the netlist's own
 export PRE_CTS_TCL = $(JIDRA_ROOT)/block/first/cts.tcl
+
+# A diode on one rail alone would load it more than its complement, and the
+# rails are dont_touch, so antennas are reported and not repaired
+export SKIP_ANTENNA_REPAIR          = 1
+export SKIP_ANTENNA_REPAIR_POST_DRT = 1

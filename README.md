@@ -141,12 +141,13 @@ block` and `make pairs` on the change that added the block.
 | item | value |
 |---|---|
 | detailed-router violations | 0 |
-| wire length (um) | 769: met1 226, met2 497, met3 45 |
+| antenna violations after detailed routing | 0 |
+| wire length (um) | 687: met1 143, met2 336, met3 174, met4 32 |
 | signoff routed check | Magic and KLayout DRC clean, LVS 432 devices match |
-| flow time | 83 s on 2 cores (`taskset -c 0,1`, `NUM_CORES=2`) |
-| true to complement total capacitance, worst | 1.593 (s5_dr_enc_1) |
-| true to complement total capacitance, median | 1.098 |
-| wire capacitance alone, worst and median | 2.356 and 1.170 |
+| flow time | 97 s on 2 cores (`taskset -c 0,1`, `NUM_CORES=2`), 65 s on 8 |
+| true to complement total capacitance, worst | 1.316 (s4_dr_enc_1) |
+| true to complement total capacitance, median | 1.081 |
+| wire capacitance alone, worst and median | 1.674 and 1.142 |
 
 The ratios are taken over the 20 pairs of the block from OpenRCX's
 extraction in the flow's final step, with the typical Liberty's pin
