@@ -1025,12 +1025,14 @@ The LEF views are written with ``lef write -toplayer``. The port of a pin that
 reaches met1 (CLK, Y, Y_N and the rails) is then its met1 alone, and the li1
 beneath it is an obstruction; pins drawn on li1 alone (A, A_N, B, B_N) keep
 their li1 port. Where a port offers li1 beside met1, the router may reach the
-pin on its li1 and drop its own mcon on or beside the cell's. The same flow
-run on the LEF views of the characterisation change (commit ``ad7582a``,
-written without ``-toplayer``) ends with no violation in the detailed router,
-but signoff's routed check then finds 13 ct.1, 26 ct.1_a, 24 ct.1_b and 3
-ct.2 errors in the kit's KLayout deck, and 19 mcon.1 and 12 mcon.2 errors in
-Magic, all on the router's mcons at CLK, Y and Y_N. ``tests/layout.test``
+pin on its li1 and drop its own mcon on or beside the cell's. The block's
+flow was run once more with the LEF views of the characterisation change
+(commit ``ad7582a``, written without ``-toplayer``) in place of
+``cells/*/*.lef``, and signoff's routed check was pointed at its GDS. The
+detailed router reported no violation, but the kit's KLayout deck found
+13 ct.1, 26 ct.1_a, 24 ct.1_b and 3 ct.2 errors and Magic 18 mcon.1 and
+12 mcon.2 errors, at the mcons that the router dropped on the li1 of CLK,
+Y and Y_N. ``tests/layout.test``
 3.1 to 3.4 show that no port of a built or committed LEF lists li1 beside
 met1.
 
