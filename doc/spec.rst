@@ -1031,8 +1031,9 @@ flow was run once more with the LEF views of the characterisation change
 ``cells/*/*.lef``, and signoff's routed check was pointed at its GDS. The
 detailed router reported no violation, but the kit's KLayout deck found
 13 ct.1, 26 ct.1_a, 24 ct.1_b and 3 ct.2 errors and Magic 18 mcon.1 and
-12 mcon.2 errors, at the mcons that the router dropped on the li1 of CLK,
-Y and Y_N. ``tests/layout.test``
+12 mcon.2 errors. Each of the 66 KLayout errors lies within 0.5 um of an
+mcon that the router dropped on a rail net, where the li1 of a Y or Y_N pin
+holds the cell's own mcon. ``tests/layout.test``
 3.1 to 3.4 show that no port of a built or committed LEF lists li1 beside
 met1.
 
