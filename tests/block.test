@@ -508,7 +508,7 @@ proc hand {pair true complement wire_t wire_c pins_t pins_c} {
 }
 
 # ----------------------------------------------------------------------------
-# Figures of a small block, by hand
+# Figures of a small block, worked out from its case files
 # ----------------------------------------------------------------------------
 
 # two.spef: s0 drives r0 to g0/A and g1/B, r0_n to g0/A_N and g1/B_N, and the
@@ -788,7 +788,7 @@ test block-9.1 {the rail of most wire capacitance is within 35% of its routed le
         }
         set hand [expr {$hand + $length * [dict get $caps $layer] * 1e3}]
     }
-    set figures [format "%s: %.3f fF reported, %.3f fF by hand" $rail $most $hand]
+    set figures [format "%s: %.3f fF reported, %.3f fF from the routed lengths" $rail $most $hand]
     expr {abs($most - $hand) <= 0.35 * $hand ? "within 35%" : $figures}
 } -result {within 35%}
 

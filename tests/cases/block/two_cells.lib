@@ -1,4 +1,4 @@
-/* two_cells.lib    test case written by hand for block.test: input pins of two cells */
+/* two_cells.lib    test case written for block.test: input pins of two cells */
 
 library ("two_cells") {
     delay_model : "table_lookup";
