@@ -195,11 +195,11 @@ proc jidra::first::build {cells bits count} {
 
 # a tree of clock buffers, each driving at most FANOUT loads, root at CLK
 proc jidra::first::tree {sinks fanout} {
-    variable clock_buffer
     set buffers {}
     set level   0
     set loads   $sinks
     set nets    {}
+    set driven  {}
     while 1 {
         set groups [expr {([llength $loads] + $fanout - 1) / $fanout}]
         set next {}
