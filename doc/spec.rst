@@ -976,7 +976,8 @@ block as ``y[k]`` and ``y_n[k]``. With dr_enc_1 and dr_and2_1 this gives 8
 encoders and 12 AND gates: a reduction tree over the 8 encoders, then a
 chain that takes one encoder's pair at each gate, ending in one output
 pair. A cell added to the table joins the block without an edit of the
-script.
+script. The block gives way to the exact 8-bit RCA once dr_xor2_1, dr_maj3_1
+and dr_xor3_1 are drawn (row ``plan:block:rca8_exact``).
 
 CLK reaches every jidra cell through a tree of sky130_fd_sc_hd__clkbuf_4
 written into the netlist, each buffer driving at most 8 loads (3 leaves and a
