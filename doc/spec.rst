@@ -1000,13 +1000,12 @@ below.
      - connects VPWR and VPB to VDD and VGND and VNB to VSS, then sets every
        rail net, every clock net and every clock buffer dont_touch. The
        supplies come first because ``global_connect`` skips a dont_touch
-       instance
+       instance: a floorplan run with the two steps swapped left VPWR,
+       VGND, VPB and VNB of the clock buffers unconnected
    * - ``PRE_CTS_TCL`` (``block/first/cts.tcl``)
      - replaces ``clock_tree_synthesis``, which would rebuild the held tree
        and stops on the dont_touch buffers (ODB-0370), and propagates the
        clock through the written tree
-   * - ``SKIP_REPORT_METRICS``
-     - 1; ``report_metrics`` ended in a Tcl domain error on such a block
    * - ``SKIP_ANTENNA_REPAIR``, ``SKIP_ANTENNA_REPAIR_POST_DRT``
      - 1; a diode on one rail alone would load it more than its complement,
        and the rails are dont_touch (the repair stops with ODB-0373 on

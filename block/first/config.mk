@@ -19,13 +19,10 @@ export ADDITIONAL_GDS  = $(wildcard $(JIDRA_ROOT)/build/gds/dr_*.gds)
 export PRE_FLOORPLAN_TCL = $(JIDRA_ROOT)/block/first/hold.tcl
 export JIDRA_DONT_TOUCH  = $(JIDRA_BUILD)/dont_touch.tcl
 
-export CORE_UTILIZATION = 47
+export CORE_UTILIZATION  = 47
 export CORE_ASPECT_RATIO = 1
-export CORE_MARGIN      = 2
-export PLACE_DENSITY    = 0.60
-
-# report_metrics ends in a Tcl domain error on this block
-export SKIP_REPORT_METRICS = 1
+export CORE_MARGIN       = 2
+export PLACE_DENSITY     = 0.60
 
 # the clock tree is the netlist's own
 export PRE_CTS_TCL = $(JIDRA_ROOT)/block/first/cts.tcl
