@@ -1072,7 +1072,7 @@ is given in the table below.
      - every row cell used as now drawn; Magic's DRC and the kit's KLayout
        deck find no error; LVS matches 432 devices
    * - Flow time
-     - 97 s on 2 cores, 65 s on 8
+     - 83 s on 2 cores, 80 s on 8
 
 ``make pairs`` (``block/pairs.tcl``) reads the SPEF that the flow's final
 step extracts with OpenRCX and the platform's rules, and gives for every

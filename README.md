@@ -144,7 +144,7 @@ block` and `make pairs` on the change that added the block.
 | antenna violations after detailed routing | 0 |
 | wire length (um) | 687: met1 143, met2 336, met3 174, met4 32 |
 | signoff routed check | Magic and KLayout DRC clean, LVS 432 devices match |
-| flow time | 97 s on 2 cores (`taskset -c 0,1`, `NUM_CORES=2`), 65 s on 8 |
+| flow time | 83 s on 2 cores (`taskset -c 0,1`, `NUM_CORES=2`), 80 s on 8 |
 | true to complement total capacitance, worst | 1.316 (s4_dr_enc_1) |
 | true to complement total capacitance, median | 1.081 |
 | wire capacitance alone, worst and median | 1.674 and 1.142 |
@@ -179,3 +179,16 @@ of 4 ns (the 64 ordered pairs of a three-input cell and two warm-up cycles)
 with 19 supplies, 28,670 time points at the 10 ps step. In the energy bench's
 own change this took 185 s at tt, 170 s at ss and 149 s at ff on 2 cores,
 shared with the other runs.
+
+The first routed block added `make block`, `make pairs`, `tests/block.test`
+and signoff's routed check to CI. The whole of CI was timed again in fresh
+clones of that change (commit 571c663), on 2 cores (`taskset -c 0,1`) and on
+6 (`taskset -c 2-7`) at the same time, as given in the table below. Both
+ended in `SIGNOFF OPEN` with 305 tests passed.
+
+| command | 2 cores | 6 cores |
+|---|---|---|
+| `bash .ci/run`, from a fresh clone | 24 min 51 s | 13 min 8 s |
+
+On 2 cores the block's flow took about 1.5 minutes of that, and signoff's
+routed check 35 s.
