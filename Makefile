@@ -87,7 +87,7 @@ build/bench/energy.sp: bench/energy.tcl char/verilog.tcl sim/ngspice.tcl cells/t
 
 block: $(ROUTED)/6_final.gds
 
-$(BLOCK)/first.v $(BLOCK)/dont_touch.tcl &: cells/table.tcl block/first/netlist.tcl
+$(BLOCK)/first.v $(BLOCK)/dont_touch.tcl &: cells/table.tcl block/first/netlist.tcl char/verilog.tcl
 	$(TCLSH) block/first/netlist.tcl cells/table.tcl $(BLOCK)/first.v $(BLOCK)/dont_touch.tcl
 
 # every step again from the netlist, so no stale stage survives a change

@@ -15,6 +15,7 @@ namespace eval jidra::pairs {
     # D_NET total against the sum of its CAP lines
     variable agree 1e-3
 }
+source [file join [file dirname $jidra::pairs::here] char verilog.tcl]
 source [file join [file dirname $jidra::pairs::here] char libread.tcl]
 
 # ----------------------------------------------------------------------------
@@ -22,15 +23,8 @@ source [file join [file dirname $jidra::pairs::here] char libread.tcl]
 # ----------------------------------------------------------------------------
 
 proc jidra::pairs::table {path} {
-    if {![file readable $path]} {
-        error "no cell table $path"
-    }
-    namespace eval ::jidra::table {variable cells [dict create]}
-    if {[catch {uplevel #0 [list source $path]} message]} {
-        error "cell table $path: $message"
-    }
     set outputs [dict create]
-    dict for {cell spec} $::jidra::table::cells {
+    dict for {cell spec} [jidra::verilog::load $path] {
         if {![dict exists $spec pairs] || ![dict exists $spec outputs]} {
             error "cell table $path: $cell gives no pairs or no outputs"
         }

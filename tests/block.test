@@ -13,7 +13,7 @@ set clock_buffer sky130_fd_sc_hd__clkbuf_4
 # writes the netlist of a case table, of the library's table when CASE is
 # "library" or of no table when CASE is ""; returns {exit-code output dir}
 proc netlist {case args} {
-    set dir [scratch_project block/first/netlist.tcl cells/table.tcl]
+    set dir [scratch_project block/first/netlist.tcl char/verilog.tcl char/libread.tcl cells/table.tcl]
     switch -- $case {
         ""      {}
         library {file copy [file join $dir cells table.tcl] [file join $dir table.tcl]}
@@ -450,7 +450,7 @@ test block-4.10 {a gate reading two pairs fails on one sampler and passes on two
 
 # a scratch folder with the report, the case table and the case Liberty file
 proc pairs_project {} {
-    set dir [scratch_project block/pairs.tcl char/libread.tcl]
+    set dir [scratch_project block/pairs.tcl char/verilog.tcl char/libread.tcl]
     foreach name {two_cells.tcl two_cells.lib} {
         file copy [file join $::cases block $name] [file join $dir $name]
     }
@@ -762,7 +762,7 @@ test block-9.1 {the rail of most wire capacitance is within 35% of its routed le
     if {![file exists $setrc]} {
         error "$setrc is missing; set FLOW_HOME to OpenROAD-flow-scripts' flow"
     }
-    set dir [scratch_project block/pairs.tcl char/libread.tcl cells/table.tcl lib/jidra__tt_025C_1v80.lib]
+    set dir [scratch_project block/pairs.tcl char/verilog.tcl char/libread.tcl cells/table.tcl lib/jidra__tt_025C_1v80.lib]
     lassign [run_in $dir tclsh block/pairs.tcl cells/table.tcl $spef lib/jidra__tt_025C_1v80.lib] code output
     if {$code} {
         error "pairs.tcl on the block: $output"

@@ -12,10 +12,12 @@
 # Pairs that nothing reads leave as y[k] and y_n[k].
 
 namespace eval jidra::first {
+    variable here         [file dirname [file normalize [info script]]]
     variable clock_buffer sky130_fd_sc_hd__clkbuf_4
     variable top          first
     variable table        ""
 }
+source [file join [file dirname [file dirname $jidra::first::here]] char verilog.tcl]
 
 proc jidra::first::fail {message} {
     puts stderr "netlist: $message"
@@ -27,17 +29,11 @@ proc jidra::first::fail {message} {
 # ----------------------------------------------------------------------------
 
 proc jidra::first::load {path} {
-    if {![file readable $path]} {
-        error "no cell table $path"
-    }
-    namespace eval ::jidra::table {variable cells [dict create]}
-    if {[catch {uplevel #0 [list source $path]} message]} {
-        error "cell table $path: $message"
-    }
-    if {[dict size $::jidra::table::cells] == 0} {
+    set cells [jidra::verilog::load $path]
+    if {[dict size $cells] == 0} {
         error "cell table $path holds no cell"
     }
-    return $::jidra::table::cells
+    return $cells
 }
 
 proc jidra::first::field {cell spec key} {
