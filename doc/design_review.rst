@@ -212,12 +212,12 @@ states it and what was done.
        the specification, section 6.3, the worse load is 0.5 fF in every
        row.
 
-3. Cases of the third review
-============================
+3. Findings of the review after the first landing
+=================================================
 
-A third reading of the plan, made after the energy bench, raised the cases
-below. Each is entered here with what held as the reading states it and
-what was done.
+The review of the plan's changes after the first landing raised the five
+findings below, C1 to C5. Each is entered here with what held as the review
+states it and what was done.
 
 .. list-table::
    :header-rows: 1
