@@ -6,7 +6,7 @@
 package require tcltest 2.5
 
 set here [file dirname [file normalize [info script]]]
-tcltest::configure -testdir $here -singleproc 1 -verbose {e}
+tcltest::configure -testdir $here -singleproc 1 -verbose {error skip}
 
 # totals over every file, read from tcltest's own counters
 set passed 0
@@ -23,8 +23,9 @@ foreach file [lsort [glob -directory $here *.test]] {
     uplevel #0 [list source $file]
 }
 
+# a test that did not run has not passed, so a skip fails the run
 if {$skipped > 0} {
-    puts "$skipped skipped"
+    puts "$skipped skipped, which fails the run"
 }
 puts "$passed passed, $failed failed"
-exit [expr {$failed > 0 || $passed == 0}]
+exit [expr {$failed > 0 || $skipped > 0 || $passed == 0}]

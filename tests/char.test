@@ -12,10 +12,6 @@ set cells [jidra::verilog::load [file join $::root cells table.tcl]]
 set and2  [jidra::char::describe dr_and2_1 [dict get $cells dr_and2_1]]
 set enc   [jidra::char::describe dr_enc_1 [dict get $cells dr_enc_1]]
 
-testConstraint extracted [expr {
-    [file exists [file join $::root build extracted dr_enc_1.spice]]
-    && [file exists [file join $::root build lef dr_enc_1.lef]]}]
-
 proc char_case {name} {
     return [file join $::cases char $name]
 }
@@ -656,9 +652,17 @@ proc growing {rows} {
     return 1
 }
 
-test char-10.4 {dr_enc_1 at tt is characterised end to end} -constraints extracted -body {
-    lassign [characterise [file join $::root build extracted dr_enc_1.spice] \
-        [file join $::root build lef dr_enc_1.lef] dr_enc_1] code output dir
+# reads the extracted netlist and LEF that make builds, and fails when
+# either is not there
+test char-10.4 {dr_enc_1 at tt is characterised end to end} -body {
+    set netlist [file join $::root build extracted dr_enc_1.spice]
+    set lef     [file join $::root build lef dr_enc_1.lef]
+    foreach path [list $netlist $lef] {
+        if {![file exists $path]} {
+            error "$path is missing; run make"
+        }
+    }
+    lassign [characterise $netlist $lef dr_enc_1] code output dir
     set path [file join $dir out dr_enc_1.tcl]
     set result [jidra::liberty::load $path]
     set arcs {}
