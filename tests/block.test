@@ -10,14 +10,33 @@ set clock_buffer sky130_fd_sc_hd__clkbuf_4
 # Netlist helpers
 # ----------------------------------------------------------------------------
 
-# writes the netlist of a case table, of the library's table when CASE is
-# "library" or of no table when CASE is ""; returns {exit-code output dir}
+# copies a case into DIR as NAME, changed by EDITS, pairs of old and new
+# text; every old text must be found exactly once
+proc place {dir case name {edits {}}} {
+    set text [tcltest::viewFile [file join $::cases block $case]]
+    foreach {old new} $edits {
+        set count [regexp -all ***=$old $text]
+        if {$count != 1} {
+            error "$case holds '$old' $count times"
+        }
+    }
+    tcltest::makeFile [string map $edits $text] $name $dir
+}
+
+# writes the netlist of a case table, changed by the edits that follow
+# -edits as in place, of the library's table when CASE is "library" or of no
+# table when CASE is ""; returns {exit-code output dir}
 proc netlist {case args} {
+    set edits {}
+    if {[lindex $args 0] eq "-edits"} {
+        set edits [lindex $args 1]
+        set args  [lrange $args 2 end]
+    }
     set dir [scratch_project block/first/netlist.tcl char/verilog.tcl char/libread.tcl cells/table.tcl]
     switch -- $case {
         ""      {}
         library {file copy [file join $dir cells table.tcl] [file join $dir table.tcl]}
-        default {file copy [file join $::cases block $case.tcl] [file join $dir table.tcl]}
+        default {place $dir $case.tcl table.tcl $edits}
     }
     lassign [run_in $dir tclsh block/first/netlist.tcl table.tcl out/first.v out/dont_touch.tcl \
         {*}$args] code output
@@ -444,6 +463,32 @@ test block-4.10 {a gate reading two pairs fails on one sampler and passes on two
     list {*}[failure $code_one $output] [written $dir_one] $code_two [written $dir_two]
 } -result {1 {netlist: dr_and2_1 reads 2 pairs, more than the 1 of the samplers} {} 0 {dont_touch.tcl first.v}}
 
+# two_cells.tcl with one key of one cell taken out; both cells lose two
+test block-4.11 {a table whose cells give every key writes the netlist} -body {
+    lassign [netlist two_cells] code output dir
+    list $code [written $dir]
+} -result {0 {dont_touch.tcl first.v}}
+
+test block-4.12 {a gate with no kind fails and names the cell and key} -body {
+    lassign [netlist two_cells -edits {"    kind     precharged\n" ""}] code output dir
+    list {*}[failure $code $output] [written $dir]
+} -result {1 {netlist: t_and2_1: the table gives no 'kind'} {}}
+
+test block-4.13 {a sampler with no inputs fails and names the cell and key} -body {
+    lassign [netlist two_cells -edits {"    inputs   {A CLK}\n" ""}] code output dir
+    list {*}[failure $code $output] [written $dir]
+} -result {1 {netlist: t_enc_1: the table gives no 'inputs'} {}}
+
+test block-4.14 {a sampler with no outputs fails and names the cell and key} -body {
+    lassign [netlist two_cells -edits {"    outputs  {Y Y_N}\n    pairs    {{Y Y_N}}" "    pairs    {{Y Y_N}}"}] code output dir
+    list {*}[failure $code $output] [written $dir]
+} -result {1 {netlist: t_enc_1: the table gives no 'outputs'} {}}
+
+test block-4.15 {a gate with no pairs fails and names the cell and key} -body {
+    lassign [netlist two_cells -edits {"    pairs    {{A A_N} {B B_N} {Y Y_N}}\n" ""}] code output dir
+    list {*}[failure $code $output] [written $dir]
+} -result {1 {netlist: t_and2_1: the table gives no 'pairs'} {}}
+
 # ----------------------------------------------------------------------------
 # Pair report helpers
 # ----------------------------------------------------------------------------
@@ -455,19 +500,6 @@ proc pairs_project {} {
         file copy [file join $::cases block $name] [file join $dir $name]
     }
     return $dir
-}
-
-# copies a case into DIR as NAME, changed by EDITS, pairs of old and new
-# text; every old text must be found exactly once
-proc place {dir case name {edits {}}} {
-    set text [tcltest::viewFile [file join $::cases block $case]]
-    foreach {old new} $edits {
-        set count [regexp -all ***=$old $text]
-        if {$count != 1} {
-            error "$case holds '$old' $count times"
-        }
-    }
-    tcltest::makeFile [string map $edits $text] $name $dir
 }
 
 # the report on the case table and Liberty file and a case SPEF changed by

@@ -36,19 +36,12 @@ proc jidra::first::load {path} {
     return $cells
 }
 
-proc jidra::first::field {cell spec key} {
-    if {![dict exists $spec $key]} {
-        error "$cell: the table gives no '$key'"
-    }
-    return [dict get $spec $key]
-}
-
 # the pins of a cell sorted into its roles
 proc jidra::first::roles {cell spec} {
-    set kind    [field $cell $spec kind]
-    set inputs  [field $cell $spec inputs]
-    set outputs [field $cell $spec outputs]
-    set pairs   [field $cell $spec pairs]
+    set kind    [jidra::verilog::field $cell $spec kind]
+    set inputs  [jidra::verilog::field $cell $spec inputs]
+    set outputs [jidra::verilog::field $cell $spec outputs]
+    set pairs   [jidra::verilog::field $cell $spec pairs]
     set clock   [expr {[dict exists $spec clock] ? [dict get $spec clock] : "CLK"}]
     if {$kind ni {precharged sampler}} {
         error "$cell: kind '$kind' is neither precharged nor sampler"
