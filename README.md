@@ -25,6 +25,12 @@ is made while that list holds a row. CI runs `.ci/run`, which installs the
 Debian packages the project uses and then runs `make check` with an empty
 HOME.
 
+The project's tests (`make test`, which runs `tclsh tests/all.tcl`) read the
+extracted netlists, LEF views and routed block that `make` and `make block`
+build. A test whose input is missing fails and names the command that builds
+it, and a run in which any test is skipped exits non-zero, so a clone without
+`build/` never passes its tests.
+
 `make update` copies the generated Liberty files into `lib/`, the LEF and
 Verilog views into `cells/` and the generated energy deck into `bench/`,
 where they are committed; the sign-off run compares the committed files with
