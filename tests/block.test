@@ -463,7 +463,8 @@ test block-4.10 {a gate reading two pairs fails on one sampler and passes on two
     list {*}[failure $code_one $output] [written $dir_one] $code_two [written $dir_two]
 } -result {1 {netlist: dr_and2_1 reads 2 pairs, more than the 1 of the samplers} {} 0 {dont_touch.tcl first.v}}
 
-# two_cells.tcl with one key of one cell taken out; both cells lose two
+# two_cells.tcl whole, then with one key of one cell taken out: kind and
+# pairs from the gate, inputs and outputs from the sampler
 test block-4.11 {a table whose cells give every key writes the netlist} -body {
     lassign [netlist two_cells] code output dir
     list $code [written $dir]
