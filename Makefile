@@ -22,7 +22,7 @@ LEF      := $(CELLS:%=build/lef/%.lef)
 VERILOG  := $(CELLS:%=build/verilog/%.v)
 EXTRACTED:= $(CELLS:%=build/extracted/%.spice)
 LIBS     := $(LIBRARIES:%=build/lib/%.lib)
-DECKS    := build/bench/energy.sp
+DECKS    := $(CELLS:%=build/bench/energy_%.sp) build/bench/energy_kit.sp
 
 # the first routed block, through OpenROAD-flow-scripts
 BLOCK    := build/block/first
@@ -77,9 +77,12 @@ build/char/%.tcl: build/extracted/$$(notdir $$*).spice build/lef/$$(notdir $$*).
 build/lib/jidra__%.lib: $$(foreach cell,$$(CELLS),build/char/$$(firstword $$(subst _, ,$$*))/$$(cell).tcl) char/liberty.tcl
 	$(TCLSH) char/liberty.tcl $(firstword $(subst _, ,$*)) $@ $(filter build/char/%,$^)
 
-# the energy deck holds every cell of the bench
-build/bench/energy.sp: bench/energy.tcl char/verilog.tcl sim/ngspice.tcl cells/table.tcl $(foreach cell,$(CELLS),cells/$(cell)/$(cell).cdl)
-	$(TCLSH) bench/energy.tcl cells/table.tcl $@
+# one energy deck per cell, and one for the kit's cells
+build/bench/energy_kit.sp: bench/energy.tcl char/verilog.tcl sim/ngspice.tcl cells/table.tcl
+	$(TCLSH) bench/energy.tcl cells/table.tcl kit $@
+
+build/bench/energy_%.sp: bench/energy.tcl char/verilog.tcl sim/ngspice.tcl cells/table.tcl cells/$$*/$$*.cdl
+	$(TCLSH) bench/energy.tcl cells/table.tcl $* $@
 
 # ----------------------------------------------------------------------------
 # Routed block
@@ -115,7 +118,7 @@ update: libs views decks
 	    cp build/lef/$$cell.lef cells/$$cell/$$cell.lef; \
 	    cp build/verilog/$$cell.v cells/$$cell/$$cell.v; \
 	done
-	cp build/bench/energy.sp bench/energy.sp
+	cp $(DECKS) bench/
 
 # ----------------------------------------------------------------------------
 # Test and sign off

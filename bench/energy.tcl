@@ -1,9 +1,15 @@
 #!/usr/bin/env tclsh
 # ----------------------------------------------------------------------------
-# energy.tcl    writes the energy deck of every cell on the bench
+# energy.tcl    writes the energy deck of one jidra cell, or of the kit's cells
 # ----------------------------------------------------------------------------
 #
-# usage: tclsh bench/energy.tcl TABLE OUT
+# usage: tclsh bench/energy.tcl TABLE CELL OUT
+#        tclsh bench/energy.tcl TABLE kit OUT
+#
+# A jidra cell's deck holds every arrival scenario and load of that cell, so
+# that each cell is one signoff bench and one ngspice session per corner.
+# Any cell of the table has a deck; the Makefile writes one per cell of the
+# library.
 
 namespace eval jidra::energy {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -15,24 +21,17 @@ source [file join $jidra::energy::root char verilog.tcl]
 source [file join $jidra::energy::root sim ngspice.tcl]
 
 # ----------------------------------------------------------------------------
-# Cells on the bench
+# The kit's cells
 # ----------------------------------------------------------------------------
 
-# jidra cells take their pins and kind from the cell table and their port
-# order from the schematic's .SUBCKT line
-set jidra::energy::cells {
-    dr_and2_1
-    dr_enc_1
-}
-
-# kit cells: name, inputs, outputs; port order from the kit's SPICE netlist
+# name, inputs, outputs; port order from the kit's SPICE netlist
 set jidra::energy::kit {
     {sky130_fd_sc_hd__xor2_1   {A B}       {X}}
     {sky130_fd_sc_hd__maj3_1   {A B C}     {X}}
     {sky130_fd_sc_hd__fa_1     {A B CIN}   {COUT SUM}}
 }
 
-# the inverter of the hand calculation
+# the inverter of the hand calculation, in every jidra cell's deck
 set jidra::energy::inverter {sky130_fd_sc_hd__inv_1 A Y}
 
 # ----------------------------------------------------------------------------
@@ -49,26 +48,15 @@ namespace eval jidra::energy {
     variable fall      0.2    ;# inputs fall after CLK falls
     variable setup     0.5    ;# dr_enc_1: A before the rising edge
     variable inside    1.0    ;# dr_enc_1: A changes after the rising edge
-    variable pulse     1.0    ;# inverter input high time
+    variable pulse     1.0    ;# inverter and pin check input high time
     variable warmup    2      ;# cycles before the first measured one
-    variable checked   4      ;# inverter cycles measured
+    variable checked   4      ;# inverter and pin check cycles measured
     variable tail      1.0    ;# transient past the last window
     variable step      0.01   ;# largest time step
 
     variable loads     {0.5 15}
     variable kit_loads {5 15}
     variable inv_loads {0 15 30}
-}
-
-# ----------------------------------------------------------------------------
-# Sources
-# ----------------------------------------------------------------------------
-
-proc jidra::energy::field {cell spec key} {
-    if {![dict exists $spec $key]} {
-        error "$cell: the table gives no '$key'"
-    }
-    return [dict get $spec $key]
 }
 
 # ----------------------------------------------------------------------------
@@ -191,106 +179,118 @@ proc jidra::energy::level_events {cycles i n offset} {
 }
 
 # ----------------------------------------------------------------------------
-# Instances
+# Scenarios
 # ----------------------------------------------------------------------------
 
-# one entry per cell and scenario: the input nodes with their waveforms
-# and the instances at each load
-proc jidra::energy::scenarios {table} {
-    variable cells
-    variable kit
+# one entry per scenario of a jidra cell: the input nodes with their
+# waveforms, the dual-rail and the single-rail pins, and the cycles.  A
+# single-rail pin carries the offset from CLK's rise at which the edge of
+# each cycle starts, so that its charge is counted in its own cycle.
+proc jidra::energy::cell_scenarios {table cell} {
     variable loads
-    variable kit_loads
     variable rise
     variable late
     variable setup
     variable inside
     variable period
+    variable ramp
     variable root
 
-    set result {}
-    foreach cell $cells {
-        if {![dict exists $table $cell]} {
-            error "$cell: not in the cell table"
-        }
-        set spec   [dict get $table $cell]
-        set kind   [field $cell $spec kind]
-        set ports  [jidra::sim::subckt_ports [file join $root cells $cell $cell.cdl] $cell]
-        set inputs [field $cell $spec inputs]
-        set outputs [field $cell $spec outputs]
-
-        if {$kind eq "precharged"} {
-            set pairs {}
-            foreach pair [field $cell $spec pairs] {
-                if {[lindex $pair 0] in $inputs} {
-                    lappend pairs $pair
-                }
-            }
-            set n [llength $pairs]
-            if {$n == 0} {
-                error "$cell: no input pair"
-            }
-            set names [list together]
-            foreach pair $pairs {
-                lappend names [string tolower [lindex $pair 0]]_last
-            }
-            set cycles [cycles [expr {1 << $n}]]
-            foreach name $names {
-                set waves {}
-                set i 0
-                foreach pair $pairs {
-                    set delay $rise
-                    if {$name eq "[string tolower [lindex $pair 0]]_last"} {
-                        set delay [expr {$rise + $late}]
-                    }
-                    lassign $pair true complement
-                    dict set waves $true \
-                        [pwl 0 [rail_events $cycles $i $n 1 $delay]]
-                    dict set waves $complement \
-                        [pwl 0 [rail_events $cycles $i $n 0 $delay]]
-                    incr i
-                }
-                lappend result [dict create cell $cell scenario $name \
-                    inputs [lmap pair $pairs {lindex $pair 0}] \
-                    ports $ports waves $waves outputs $outputs \
-                    cycles $cycles loads $loads clock CLK]
-            }
-        } elseif {$kind eq "sampler"} {
-            set clock [field $cell $spec clock]
-            set data [lsearch -all -inline -not -exact $inputs $clock]
-            if {[llength $data] != 1} {
-                error "$cell: a sampler on the bench has one data input, got '$data'"
-            }
-            set cycles [cycles 2]
-            foreach {name offset} [list before [expr {-$setup}] \
-                                        inside [expr {$inside - $period}]] {
-                set waves [dict create $data \
-                    [pwl [bit [lindex $cycles 0] 0 1] [level_events $cycles 0 1 $offset]]]
-                lappend result [dict create cell $cell scenario $name \
-                    inputs $data ports $ports waves $waves outputs $outputs \
-                    cycles $cycles loads $loads clock $clock]
-            }
-        } else {
-            error "$cell: kind '$kind' has no energy scenario"
-        }
+    if {![dict exists $table $cell]} {
+        error "$cell: not in the cell table"
     }
+    set spec    [dict get $table $cell]
+    set kind    [jidra::verilog::field $cell $spec kind]
+    set inputs  [jidra::verilog::field $cell $spec inputs]
+    set outputs [jidra::verilog::field $cell $spec outputs]
+    set ports   [jidra::sim::subckt_ports [file join $root cells $cell $cell.cdl] $cell]
 
+    set result {}
+    if {$kind eq "precharged"} {
+        set pairs {}
+        foreach pair [jidra::verilog::field $cell $spec pairs] {
+            if {[lindex $pair 0] in $inputs} {
+                lappend pairs $pair
+            }
+        }
+        set n [llength $pairs]
+        if {$n == 0} {
+            error "$cell: no input pair"
+        }
+        set names [list together]
+        foreach pair $pairs {
+            lappend names [string tolower [lindex $pair 0]]_last
+        }
+        set cycles [cycles [expr {1 << $n}]]
+        set rails [concat {*}$pairs]
+        foreach name $names {
+            set waves {}
+            set i 0
+            foreach pair $pairs {
+                set delay $rise
+                if {$name eq "[string tolower [lindex $pair 0]]_last"} {
+                    set delay [expr {$rise + $late}]
+                }
+                lassign $pair true complement
+                dict set waves $true \
+                    [pwl 0 [rail_events $cycles $i $n 1 $delay]]
+                dict set waves $complement \
+                    [pwl 0 [rail_events $cycles $i $n 0 $delay]]
+                incr i
+            }
+            lappend result [dict create cell $cell scenario $name \
+                inputs [lmap pair $pairs {lindex $pair 0}] \
+                ports $ports waves $waves outputs $outputs \
+                rails $rails singles {} \
+                cycles $cycles loads $loads clock CLK]
+        }
+    } elseif {$kind eq "sampler"} {
+        set clock [jidra::verilog::field $cell $spec clock]
+        set data [lsearch -all -inline -not -exact $inputs $clock]
+        if {[llength $data] != 1} {
+            error "$cell: a sampler on the bench has one data input, got '$data'"
+        }
+        set cycles [cycles 2]
+        foreach {name offset} [list before [expr {-$setup}] \
+                                    inside [expr {$inside - $period}]] {
+            set waves [dict create $data \
+                [pwl [bit [lindex $cycles 0] 0 1] [level_events $cycles 0 1 $offset]]]
+            lappend result [dict create cell $cell scenario $name \
+                inputs $data ports $ports waves $waves outputs $outputs \
+                rails {} singles [list $data [expr {$offset - $ramp / 2.0}]] \
+                cycles $cycles loads $loads clock $clock]
+        }
+    } else {
+        error "$cell: kind '$kind' has no energy scenario"
+    }
+    return $result
+}
+
+# one entry per kit cell, one input change per cycle
+proc jidra::energy::kit_scenarios {} {
+    variable kit
+    variable kit_loads
+    variable rise
+    variable ramp
     set netlist [kit_netlist]
+    set result {}
     foreach entry $kit {
         lassign $entry cell inputs outputs
         set ports [jidra::sim::subckt_ports $netlist $cell]
         set n [llength $inputs]
         set cycles [cycles [expr {1 << $n}]]
         set waves {}
+        set singles {}
         set i 0
         foreach pin $inputs {
             set initial [bit [lindex $cycles 0] $i $n]
             dict set waves $pin [pwl $initial [level_events $cycles $i $n $rise]]
+            lappend singles $pin [expr {$rise - $ramp / 2.0}]
             incr i
         }
         lappend result [dict create cell $cell scenario change inputs $inputs \
-            ports $ports waves $waves outputs $outputs cycles $cycles \
-            loads $kit_loads clock ""]
+            ports $ports waves $waves outputs $outputs rails {} singles $singles \
+            cycles $cycles loads $kit_loads clock ""]
     }
     return $result
 }
@@ -303,149 +303,241 @@ proc jidra::energy::kit_netlist {} {
     return [file join $pdk sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
 }
 
-# node of port PIN in scenario S or instance K
+# ----------------------------------------------------------------------------
+# Instances
+# ----------------------------------------------------------------------------
+
+# node of port PIN of scenario or instance INDEX
 proc jidra::energy::node {prefix index pin} {
     return "${prefix}${index}_[string tolower $pin]"
 }
 
-# the instance line: supplies to its own source, wells with them
-proc jidra::energy::instance {k s ports clock outputs cell} {
+# the instance line: supplies to its own source, wells with them, and each
+# pin in SENSED through its own 0 V source from the node that DRIVES maps
+# it to; the other inputs straight to their nodes
+proc jidra::energy::instance {k ports outputs cell drives sensed} {
     set nodes {}
+    set lines {}
     foreach port $ports {
         switch -- $port {
             VPWR - VPB        {lappend nodes p$k}
             VGND - VNB        {lappend nodes 0}
             default {
-                if {$port eq $clock} {
-                    lappend nodes clk
-                } elseif {$port in $outputs} {
+                if {$port in $outputs} {
                     lappend nodes [node o $k $port]
+                } elseif {![dict exists $drives $port]} {
+                    error "$cell: port $port has no driver on the bench"
+                } elseif {$port in $sensed} {
+                    lappend lines [format "v%s %s %s 0" [node q $k $port] \
+                        [dict get $drives $port] [node q $k $port]]
+                    lappend nodes [node q $k $port]
                 } else {
-                    lappend nodes [node s $s $port]
+                    lappend nodes [dict get $drives $port]
                 }
             }
         }
     }
-    return "x$k [join $nodes { }] $cell"
+    lappend lines [format "vp%d p%d 0 {vdd}" $k $k] "x$k [join $nodes { }] $cell"
+    return $lines
 }
 
 # ----------------------------------------------------------------------------
 # Deck
 # ----------------------------------------------------------------------------
 
-proc jidra::energy::deck {table} {
+proc jidra::energy::deck {table target} {
     variable period
     variable first
     variable clk_edge
     variable warmup
     variable tail
     variable step
-    variable inverter
-    variable inv_loads
     variable checked
-    variable rise
-    variable pulse
-    variable ramp
 
-    set scenarios [scenarios $table]
+    if {$target eq "kit"} {
+        set scenarios [kit_scenarios]
+        set title "the kit's cells, printed beside the jidra cells"
+    } else {
+        set scenarios [cell_scenarios $table $target]
+        set title "$target in every arrival scenario and at both loads, and the inverter of the hand calculation"
+    }
+
     set lines {}
-    set measures {}
+    set logs {}
+    set spans {}
+    set currents {}
+    set levels [list clk]
     set longest 0
 
     lappend lines \
-        "* energy.sp: generated by bench/energy.tcl from cells/table.tcl, the schematics and the kit's netlist" \
+        "* energy_$target.sp: generated by bench/energy.tcl from cells/table.tcl, the schematics and the kit's netlist" \
         "* ----------------------------------------------------------------------------" \
-        "* energy.sp    energy per cycle of every cell on the bench (signoff bench)" \
+        "* energy_$target.sp    energy per cycle of $title (signoff bench)" \
         "* ----------------------------------------------------------------------------" \
         "" \
-        "* clock and supply reference" \
+        "* clock, supply reference and a held low level" \
         [format "vclk clk 0 pulse(0 {vdd} %s %s %s %s %s)" \
             [ns [expr {$first - $clk_edge / 2.0}]] [ns $clk_edge] [ns $clk_edge] \
             [ns [expr {$period / 2.0 - $clk_edge}]] [ns $period]] \
-        "vref ref 0 {vdd}"
+        "vref ref 0 {vdd}" \
+        "vzero zero 0 0"
 
     set k 0
     set s 0
     foreach entry $scenarios {
         incr s
         dict with entry {}
-        set count [llength $cycles]
-        set longest [expr {max($longest, $count)}]
+        set longest [expr {max($longest, [llength $cycles])}]
 
         lappend lines "" "* $cell, [string map {_ { }} $scenario]"
+        set drives [dict create]
         dict for {pin wave} $waves {
             lappend lines {*}[wrap "v[node s $s $pin] [node s $s $pin] 0" $wave]
+            dict set drives $pin [node s $s $pin]
+            lappend levels [node s $s $pin]
+        }
+        set sensed [dict keys $waves]
+        if {$clock ne ""} {
+            dict set drives $clock clk
+            lappend sensed $clock
         }
         foreach load $loads {
             incr k
-            lappend lines [format "vp%d p%d 0 {vdd}" $k $k] \
-                [instance $k $s $ports $clock $outputs $cell]
+            lappend lines {*}[instance $k $ports $outputs $cell $drives $sensed]
             foreach pin $outputs {
                 lappend lines [format "c%s %s 0 %gf" [node o $k $pin] [node o $k $pin] $load]
             }
-            lappend measures [list $k $cell $scenario $load $inputs $cycles]
+            lappend logs "echo instance $k $cell $scenario $load [join $inputs { }]" \
+                "echo sequence $k [join $cycles { }]" \
+                "echo cycles $k $warmup [expr {[llength $cycles] - 1}]"
+            lappend currents vp$k
+            if {$clock ne ""} {
+                lappend logs "echo sense $k clock $clock clk"
+                lappend currents v[node q $k $clock]
+            }
+            foreach pin $rails {
+                lappend logs "echo sense $k rail $pin [node s $s $pin]"
+                lappend currents v[node q $k $pin]
+            }
+            foreach {pin offset} $singles {
+                lappend logs [format "echo sense %d single %s %s %ge-9" $k $pin [node s $s $pin] $offset]
+                lappend currents v[node q $k $pin]
+            }
+            lappend spans $k $warmup [expr {[llength $cycles] - 1}]
         }
     }
 
-    # inverter of the hand calculation, its input high once per cycle
-    lassign $inverter cell in out
-    set ports [jidra::sim::subckt_ports [kit_netlist] $cell]
-    lappend lines "" "* $cell, high once per cycle" \
-        [format "vs0_%s s0_%s 0 pulse(0 {vdd} %s %s %s %s %s)" \
-            [string tolower $in] [string tolower $in] \
-            [ns [expr {$first + $rise - $ramp / 2.0}]] [ns $ramp] [ns $ramp] \
-            [ns [expr {$pulse - $ramp}]] [ns $period]]
-    set checks {}
-    foreach load $inv_loads {
-        incr k
-        lappend lines [format "vp%d p%d 0 {vdd}" $k $k] \
-            [instance $k 0 $ports "" [list $out] $cell] \
-            [format "c%s %s 0 %gf" [node o $k $out] [node o $k $out] $load]
-        lappend checks [list $k $cell $load]
+    # a jidra cell's deck checks the measure that it uses: signoff binds no
+    # row to a deck that holds only kit cells
+    if {$target ne "kit"} {
+        lappend lines {*}[pin_lines $table $target k logs spans currents levels]
+        lappend lines {*}[inverter_lines k logs spans currents levels]
     }
 
     # control
-    set stop [expr {$first + $longest * $period + $tail}]
+    set stop [expr {$first + max($longest, $warmup + $checked + 1) * $period + $tail}]
     lappend lines "" ".control" "set num_threads = 1" \
         "let vsup = @vref\[dc\]" \
         "tran [ps $step] [ns $stop] 0 [ps $step]" \
         "let tend = time\[length(time) - 1\]" \
         "echo supply \$&vsup" \
         "echo end \$&tend" \
-        [format "echo window %ge-9 %ge-9 %d" $first $period $warmup]
+        [format "echo window %ge-9 %ge-9 %d" $first $period $warmup] \
+        {*}$logs
 
-    # what each supply feeds, and the cycles measured on it
-    set spans {}
-    foreach entry $measures {
-        lassign $entry k cell scenario load inputs cycles
-        set last [expr {[llength $cycles] - 1}]
-        lappend lines "echo instance $k $cell $scenario $load [join $inputs { }]" \
-            "echo sequence $k [join $cycles { }]" \
-            "echo cycles $k $warmup $last"
-        lappend spans $k $warmup $last
-    }
-    foreach entry $checks {
-        lassign $entry k cell load
-        set last [expr {$warmup + $checked - 1}]
-        lappend lines "echo check $k $cell $load" "echo cycles $k $warmup $last"
-        lappend spans $k $warmup $last
-    }
+    # every level and current, for the trapezoidal integrals of bench/ned.tcl
+    lappend lines "set wr_singlescale" "set wr_vecnames"
+    set vectors [concat [lmap node [lsort -unique $levels] {format "v(%s)" $node}] \
+                        [lmap source $currents {format "i(%s)" $source}]]
+    lappend lines {*}[wrap_vectors "wrdata supply.txt" $vectors]
 
-    # every supply current, for the trapezoidal integral of bench/ned.tcl
-    set vectors {}
-    foreach {k from to} $spans {
-        lappend vectors [format "i(vp%d)" $k]
-    }
-    lappend lines "set wr_singlescale" "set wr_vecnames" \
-        "wrdata supply.txt v(clk) [join $vectors { }]"
-
-    # ngspice's own integral of the same windows, from the timing above
+    # ngspice's own integral of the VPWR windows, from the timing above
     lappend lines "" "* second integration"
     foreach {k from to} $spans {
         lappend lines {*}[window_loop $k $from [expr {$to + 1}]]
     }
     lappend lines ".endc" "" ".end"
     return [join $lines \n]\n
+}
+
+# the inverter of the hand calculation, its input high once per cycle
+proc jidra::energy::inverter_lines {kVar logsVar spansVar currentsVar levelsVar} {
+    upvar 1 $kVar k $logsVar logs $spansVar spans $currentsVar currents $levelsVar levels
+    variable inverter
+    variable inv_loads
+    variable warmup
+    variable checked
+    lassign $inverter cell in out
+    set ports [jidra::sim::subckt_ports [kit_netlist] $cell]
+    set lines [list "" "* $cell, high once per cycle" [pulse_source s0_[string tolower $in]]]
+    lappend levels s0_[string tolower $in]
+    foreach load $inv_loads {
+        incr k
+        lappend lines {*}[instance $k $ports [list $out] $cell \
+                [dict create $in s0_[string tolower $in]] {}] \
+            [format "c%s %s 0 %gf" [node o $k $out] [node o $k $out] $load]
+        set last [expr {$warmup + $checked - 1}]
+        lappend logs "echo check $k $cell $load" "echo cycles $k $warmup $last"
+        lappend currents vp$k
+        lappend spans $k $warmup $last
+    }
+    return $lines
+}
+
+# the pin checks of a cell, in which no inner node moves against the pin:
+# the first data input high once per cycle with CLK held low, so that the
+# precharge holds every inner node, and for a precharged cell CLK running
+# with every input rail held low, so that no evaluation discharges a node.
+# A sampler evaluates in every cycle, so its CLK has no such check.
+proc jidra::energy::pin_lines {table cell kVar logsVar spansVar currentsVar levelsVar} {
+    upvar 1 $kVar k $logsVar logs $spansVar spans $currentsVar currents $levelsVar levels
+    variable root
+    variable warmup
+    variable checked
+    set spec    [dict get $table $cell]
+    set kind    [jidra::verilog::field $cell $spec kind]
+    set inputs  [jidra::verilog::field $cell $spec inputs]
+    set outputs [jidra::verilog::field $cell $spec outputs]
+    set ports   [jidra::sim::subckt_ports [file join $root cells $cell $cell.cdl] $cell]
+    set data    [lindex [lsearch -all -inline -not -exact $inputs CLK] 0]
+    set level   pin_[string tolower $data]
+    set last    [expr {$warmup + $checked - 1}]
+
+    set checks [list $data $level]
+    set title "$data with CLK low"
+    if {$kind eq "precharged"} {
+        set checks [concat [list CLK clk] $checks]
+        set title "CLK with the inputs low, $title"
+    }
+    set lines [list "" "* $cell, pin checks: $title" [pulse_source $level]]
+    lappend levels $level
+    foreach pin $inputs {
+        dict set held $pin zero
+    }
+    foreach {pin drive} $checks {
+        incr k
+        set drives $held
+        dict set drives $pin $drive
+        lappend lines {*}[instance $k $ports $outputs $cell $drives [list $pin]]
+        foreach out $outputs {
+            lappend lines [format "c%s %s 0 0.5f" [node o $k $out] [node o $k $out]]
+        }
+        lappend logs "echo pincheck $k $cell $pin $drive" "echo cycles $k $warmup $last"
+        lappend currents v[node q $k $pin]
+    }
+    return $lines
+}
+
+# a source high once per cycle, rising 0.3 ns after CLK
+proc jidra::energy::pulse_source {name} {
+    variable first
+    variable rise
+    variable ramp
+    variable pulse
+    variable period
+    return [format "v%s %s 0 pulse(0 {vdd} %s %s %s %s %s)" $name $name \
+        [ns [expr {$first + $rise - $ramp / 2.0}]] [ns $ramp] [ns $ramp] \
+        [ns [expr {$pulse - $ramp}]] [ns $period]]
 }
 
 # a source line, its PWL points four pairs to a line
@@ -465,6 +557,23 @@ proc jidra::energy::wrap {head wave} {
         incr count
     }
     lappend lines "$line )"
+    return $lines
+}
+
+# a control line with many vectors, continued eight to a line
+proc jidra::energy::wrap_vectors {head vectors} {
+    set lines {}
+    set line $head
+    set count 0
+    foreach vector $vectors {
+        if {$count > 0 && $count % 8 == 0} {
+            lappend lines $line
+            set line "+"
+        }
+        append line " $vector"
+        incr count
+    }
+    lappend lines $line
     return $lines
 }
 
@@ -493,11 +602,11 @@ proc jidra::energy::window_loop {k from to} {
 # ----------------------------------------------------------------------------
 
 proc jidra::energy::main {argv} {
-    if {[llength $argv] != 2} {
-        error "usage: tclsh bench/energy.tcl TABLE OUT"
+    if {[llength $argv] != 3} {
+        error "usage: tclsh bench/energy.tcl TABLE CELL|kit OUT"
     }
-    lassign $argv table_path out
-    set text [deck [jidra::verilog::load $table_path]]
+    lassign $argv table_path target out
+    set text [deck [jidra::verilog::load $table_path] $target]
     file mkdir [file dirname $out]
     set handle [open $out.tmp w]
     puts -nonewline $handle $text

@@ -124,7 +124,8 @@ test is not built yet, the table says so, and the part stands as a row of
        60 minutes of CI on 2 cores.
      - high
      - Budgets are set by counted ngspice runs, several grid points per
-       transient, small constraint tables, one energy deck for all cells.
+       transient, small constraint tables, one energy deck per cell, each
+       one ngspice session per corner.
      - The measured times of ``make`` and ``make check`` in the README,
        with the energy bench's cycles, time points and session time per
        corner on 2 cores, and the characteriser's ngspice runs, cycles and
@@ -136,12 +137,13 @@ test is not built yet, the table says so, and the part stands as a row of
      - high
      - None to the ceiling. The design (equaliser, input timing) is worked
        until the cells meet it, and a miss is listed with its value.
-     - The energy bench (``bench/energy.sp``) runs every ordered pair of
-       input vectors, with the inputs rising and falling a stated time after
-       CLK, so the previous vector's effect is measured as a cascade sees
-       it. Its rows ``ned_dr_and2_1_together``, ``_a_last``, ``_b_last``,
+     - The energy benches (``bench/energy_CELL.sp``, one per cell) run
+       every ordered pair of input vectors, with the inputs rising and
+       falling a stated time after CLK, so the previous vector's effect is
+       measured as a cascade sees it, and count the charge of every driver.
+       Their rows ``ned_dr_and2_1_together``, ``_a_last``, ``_b_last``,
        ``ned_dr_enc_1_before`` and ``_inside`` hold every cell and scenario
-       to 0.02 at tt, ss and ff; the three misses are rows of
+       to 0.02 at tt, ss and ff; all five miss and are rows of
        ``signoff/pending`` (``doc/spec.rst``, section 6).
    * - R12
      - Eight mismatch samples cannot support the within-die gate.
@@ -210,7 +212,7 @@ states it and what was done.
        loads; ``tests/energy.test`` 3.3 shows a row taking the low load's
        figure and another the high load's. In the signoff run given in
        the specification, section 6.3, the worse load is 0.5 fF in every
-       row.
+       jidra row and 5 fF in every kit row.
 
 3. Findings of the review after the first landing
 =================================================

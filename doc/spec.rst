@@ -369,14 +369,19 @@ five times the within-die sigma that the signoff run gives at tt
 6.1 Bench
 ---------
 
-The energy bench simulates every cell of the library side by side in one
-ngspice session per corner, each instance on its own VPWR source, beside
-sky130_fd_sc_hd__xor2_1, maj3_1 and fa_1 from the kit's SPICE netlist. Its
-deck, ``bench/energy.sp``, is written by ``bench/energy.tcl`` from the cell
-table, the schematics' port order and a list of the cells on the bench, one
-line per cell. Each jidra cell has an instance per arrival scenario and load.
-Every input sequence holds every ordered pair of valid input vectors once, in
-a de Bruijn order, after two warm-up cycles. The stimulus is given in the
+Each jidra cell has an energy deck of its own, ``bench/energy_CELL.sp``, and
+the kit's sky130_fd_sc_hd__xor2_1, maj3_1 and fa_1 have one beside them,
+``bench/energy_kit.sp``, from the kit's SPICE netlist. ``bench/energy.tcl``
+writes a deck for any cell of the cell table from its pins, its kind and its
+schematic's port order, so a new cell joins with its line in the table and
+its bench in ``signoff/jidra.toml``; the Makefile writes one for each cell of
+the library. Each deck is one signoff bench and one ngspice session per
+corner that holds every arrival scenario and load of its cell, so the decks
+run side by side and a fault re-runs only the deck of its cell
+(architecture section 12). Each instance has its own VPWR source and its own
+0 V sense source in series with its CLK pin and with each input pin. Every
+input sequence holds every ordered pair of valid input vectors once, in a
+de Bruijn order, after two warm-up cycles. The stimulus is given in the
 table below.
 
 .. list-table::
@@ -403,39 +408,98 @@ table below.
    * - Loads
      - 0.5 fF (the least load of the Liberty grid) and 15 fF on both rails
        of every jidra output; 5 fF and 15 fF on every kit output
+   * - Pin checks
+     - one instance with CLK held low and the first data input (a
+       precharged cell's first true rail, a sampler's data pin) high for
+       1 ns once a cycle, 0.3 ns after CLK rises; for a precharged cell, one
+       more with CLK running and every input rail held low; 0.5 fF on each
+       output rail. A sampler evaluates in every cycle, so its CLK has no
+       check
+   * - Inverter of the hand calculation
+     - sky130_fd_sc_hd__inv_1 in every jidra cell's deck, its input high
+       for 1 ns once a cycle, at 0, 15 and 30 fF
    * - Transient
      - 10 ps maximum step, long enough for the 66 cycles of a three-input
        cell
 
-The energy of a cycle is VPWR times the charge drawn from the cell's VPWR
-source over a window from the 50% point of CLK's rise to that of the next
-rise. The window holds one evaluation and the precharge that follows it, and
-is labelled by the vector pair (previous, current). The two rails of every
-output carry equal loads, and the input sources and the clock supply no
-charge to VPWR.
-
 6.2 Measure
 -----------
 
-``bench/ned.tcl`` reads the supply currents that the deck writes and
-integrates each window by the trapezoidal rule, which is the rule by which
-ngspice conserves charge, so the integral of a supply current is the charge
-that the circuit took. ngspice's ``meas ... integ`` is not used, because it
-applies Simpson's rule over runs of equal steps, which does not conserve
-charge across the sharp steps of a supply current. For each cell and scenario
-the script prints the mean energy, NED = (max - min) / max and NSD (standard
-deviation over the mean, over all pairs) at each load, the NED at the worse
-load, which its row judges, and the pairs that set the largest and the
-smallest energy. It fails, and prints no figure, on an error reported by
-ngspice, a garbled or missing line, a window past the end of the transient,
-or a sequence that misses an ordered pair.
+The energy of a cycle is VPWR times the charge that the instance takes from
+every driver, which is what the chip's supply pays for it (architecture
+section 7). Its parts and their integration limits are given in the table
+below. A window starts at the 50% point of CLK's rise and ends at that of the
+next rise; it holds one evaluation and the precharge that follows it, and is
+labelled by the vector pair (previous, current). A pin's rise starts where it
+passes 0.1% of VPWR going up, and its fall where it passes 99.9% going down.
+A pin's span, from the start of a rise to the start of the next fall, belongs
+to the window that holds its middle.
 
-Two checks of the measure run with it at every corner, each as a row. The
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Charge
+     - Limits
+   * - VPWR
+     - drawn from the instance's VPWR source
+     - the window
+   * - clock
+     - taken by CLK from its sense source
+     - from the start of CLK's rise to the start of its fall, in the window
+   * - inputs
+     - taken by each dual-rail input rail from its sense source, summed
+     - from the start of the rail's rise to the start of its fall, for each
+       rail that rises in the window
+   * - single-rail, printed apart
+     - taken by each single-rail pin (dr_enc_1's A, every input of a kit
+       cell) from its sense source, summed
+     - while the pin is high, within the pin's own cycle: the window moved
+       by the time from CLK's rise to the start of the pin's edge
+       (-0.55 ns for ``before``, -3.05 ns for ``inside``, 0.25 ns for the
+       kit's cells), so that an edge is counted in the cycle whose value it
+       carries even where the pin falls cycles later
+
+The total is the sum of the VPWR, clock and input parts, and the rows judge
+it. A single-rail pin's driver draws charge that follows the data in any
+circuit, so that part is printed beside the row and not counted in NED
+(finding D4 of the design review). A kit cell has no clock and no dual-rail
+input, so its total is its VPWR part.
+
+``bench/ned.tcl`` reads the levels and currents that the deck writes and
+integrates them by the trapezoidal rule, which is the rule by which ngspice
+conserves charge, so the integral of a source's current is the charge that
+the circuit took. ngspice's ``meas ... integ`` is not used, because it
+applies Simpson's rule over runs of equal steps, which does not conserve
+charge across the sharp steps of a supply current. For each instance the
+script prints the mean, least, greatest and standard deviation of every
+part and of the total; NED = (max - min) / max and NSD (standard deviation
+over the mean, over all pairs) of the total and of the VPWR part; and, for
+the total and the VPWR part, the pairs that set the largest and the smallest
+energy with every part at those pairs. For each cell and scenario it prints
+the NED of the total at the worse load, which its row judges, and the VPWR
+part's NED at that load beside it. It fails, and prints no figure, on an
+error reported by ngspice, a garbled or missing line, a missing column, a
+window past the end of the transient, a sequence that misses an ordered
+pair, CLK not rising in a window, a pin high twice in one window or still
+high at the end of the transient where its span may lie in a window.
+
+Three checks of the measure run with it at every corner, each as rows. The
 first is a hand calculation on sky130_fd_sc_hd__inv_1, driven high once per
-cycle: its energy grows by C VPWR^2 when a load C is added. The second
-integrates every window again with ngspice's own cumulative trapezoid
+cycle: its energy grows by C VPWR^2 when a load C is added. It sits in every
+jidra cell's deck and its rows take dr_and2_1's, because signoff binds no
+row to a deck that holds only kit cells. The second integrates every VPWR
+window of every deck again with ngspice's own cumulative trapezoid
 (``integ``), over windows taken from the deck's timing rather than from the
-clock waveform, and compares it with the first. The rows are given in the
+clock waveform, and compares it with the first; for the kit's deck the
+figure is printed and gates nothing, for the same reason of signoff's, and
+stands as a row of ``signoff/pending``. The third is the second calculation
+of pin charge: in the pin checks no inner node moves against the pin (with
+every input low, dr_and2_1's CLK discharges nothing as it rises; with CLK
+low, the precharge holds every inner node while the data pin rises), and
+the charge that the pin takes over its span is compared with the corner's
+Liberty rise_capacitance times VPWR. dr_enc_1's A is a single-rail pin, so
+its check also stands for the single-rail part. The rows are given in the
 table below.
 
 .. list-table::
@@ -450,20 +514,35 @@ table below.
    * - energy_cv2_step
      - (E(30 fF) - E(15 fF)) / (15 fF VPWR^2) of the inverter
      - 0.99 to 1.01
-   * - energy_second
-     - largest difference between the two integrals of a window, over the
-       instance's largest energy
+   * - energy_second_CELL, energy_second_kit
+     - largest difference between the two integrals of a VPWR window, over
+       the instance's largest energy, for each deck
      - at most 0.001
+   * - pin_charge_dr_and2_1_clk, pin_charge_dr_and2_1_a,
+       pin_charge_dr_enc_1_a
+     - charge of the pin check over Liberty rise_capacitance times VPWR
+     - 0.85 to 1.15
+
+A sense source on the wrong pin, or an integral over the wrong edge, fails
+the pin rows. On the tt run of section 6.3, CLK's charge (8.08 fC) over A's
+Liberty charge (1.66 fC) is 4.86, and A's (1.54 fC) over CLK's (8.64 fC) is
+0.18; integrated from the start of each fall to the start of the next rise,
+the same waveforms give -8.08 fC and -1.54 fC, ratios of -0.94 and -0.92
+(``bench/ned.tcl``'s procedures on that run's waveform, with the spans
+taken between falls and rises). ``tests/energy.test`` holds both on a
+synthetic waveform, the second through a deliberate test bug applied to a
+copy of the script, together with hand calculations of every part.
 
 6.3 Results
 -----------
 
 The NED of each cell and scenario, at the worse of its two loads, is given in
-the table below beside the kit's cells. The figures come from
-``signoff run signoff/jidra.toml`` on the change that added the bench
-(``build/signoff/jidra/spec/values.csv`` and the bench's ``post.log``). Every
-row of a jidra cell is held to 0.02 at every corner. The worse load is
-0.5 fF in every jidra row and 5 fF in every kit row.
+the table below beside the kit's cells, with the NED of the VPWR part alone
+at the same load. The figures come from ``signoff run signoff/jidra.toml``
+on the change that counted the charge of every driver
+(``build/signoff/jidra/spec/values.csv`` and each bench's ``post.log``).
+Every row of a jidra cell is held to 0.02 at every corner. The worse load
+is 0.5 fF in every jidra row and 5 fF in every kit row.
 
 .. list-table::
    :header-rows: 1
@@ -473,84 +552,118 @@ row of a jidra cell is held to 0.02 at every corner. The worse load is
      - NED tt
      - NED ss
      - NED ff
-     - Mean energy, tt, least load (fJ)
+     - VPWR part, NED tt
+     - Mean energy, tt, least load (fJ): total (VPWR, clock, inputs)
    * - dr_and2_1
      - together
+     - 0.0234
+     - 0.0249
+     - 0.0225
      - 0.0147
-     - 0.0156
-     - 0.0132
-     - 46.4
+     - 70.1 (46.4, 15.6, 8.1)
    * - dr_and2_1
      - A last
+     - 0.0287
+     - 0.0300
+     - 0.0265
      - 0.0328
-     - 0.0322
-     - 0.0296
-     - 46.8
+     - 70.8 (46.8, 15.6, 8.4)
    * - dr_and2_1
      - B last
+     - 0.0218
+     - 0.0212
+     - 0.0211
      - 0.0163
-     - 0.0159
-     - 0.0147
-     - 46.5
+     - 70.2 (46.5, 15.6, 8.1)
    * - dr_enc_1
      - A before the edge
-     - 0.0493
-     - 0.0544
-     - 0.0486
-     - 55.8
+     - 0.0422
+     - 0.0461
+     - 0.0418
+     - 0.0492
+     - 77.0 (55.8, 21.2, none)
    * - dr_enc_1
      - A inside the high phase
-     - 0.0312
-     - 0.0376
-     - 0.0287
-     - 56.2
+     - 0.0286
+     - 0.0337
+     - 0.0268
+     - 0.0311
+     - 77.4 (56.2, 21.2, none)
    * - sky130_fd_sc_hd__xor2_1
      - one change per cycle
      - 1.25
      - 1.23
      - 1.27
-     - 8.5
+     - 1.25
+     - 8.5 (VPWR only)
    * - sky130_fd_sc_hd__maj3_1
      - one change per cycle
      - 1.13
      - 1.12
      - 1.14
-     - 8.3
+     - 1.13
+     - 8.3 (VPWR only)
    * - sky130_fd_sc_hd__fa_1
      - one change per cycle
      - 1.03
      - 1.02
      - 1.03
-     - 17.4
+     - 1.03
+     - 17.4 (VPWR only)
+
+The single-rail charge printed beside the rows is, at tt and the least load,
+a mean of 0.51 fJ (before) and 0.66 fJ
+(inside) for dr_enc_1's A, at most 2.04 and 2.66 fJ in the cycles where A
+rises, and a mean of 5.8, 4.5 and 8.1 fJ for the inputs of xor2_1, maj3_1
+and fa_1, at most 24.9, 19.3 and 35.3 fJ. The least is below zero, down to
+-2.7 fJ for maj3_1: in a cycle where a pin holds high, the cell can push
+charge back into its driver.
 
 The kit's NED is above 1 because some cycles return charge to VPWR. Its mean
 energy is lower than a jidra cell's because a static gate draws nothing in a
 cycle whose output holds, which is the dependence on data that the jidra
-cells remove. At 15 fF the jidra rows fall to 0.0066, 0.0163 and 0.0074 for
-dr_and2_1 and to 0.0294 and 0.0195 for dr_enc_1 at tt. The checks of
-section 6.2 give 1.0287, 1.0323 and 1.0219 (energy_cv2), 1.0052, 1.0036 and
-1.0061 (energy_cv2_step), and at most 1.7e-5 (energy_second) at tt, ss and
-ff.
+cells remove. At 15 fF the jidra rows fall to 0.0135, 0.0173 and 0.0126 for
+dr_and2_1 and to 0.0284 and 0.0199 for dr_enc_1 at tt. Counting the clock
+and the inputs raises every dr_and2_1 row but A last, whose spread sits in
+VPWR, and lowers both dr_enc_1 rows, whose clock charge adds to every cycle
+and follows the data little. The checks of section 6.2 give 1.0287, 1.0324
+and 1.0219 (energy_cv2), 1.0052, 1.0036 and 1.0061 (energy_cv2_step), at
+most 6.5e-6 (energy_second of both jidra decks; 1.5e-5 printed for the
+kit's), 0.935, 0.943 and 0.933 for dr_and2_1's CLK, 0.926, 0.943 and 0.910
+for its A and 0.986, 0.988 and 0.987 for dr_enc_1's A (pin_charge) at tt,
+ss and ff.
 
 6.4 Misses
 ----------
 
-Four rows are over their limits. Each is a row of ``signoff/pending`` with its
-figures and the vector pairs that set them.
+Every jidra row is over its limit at every corner. Each is a row of
+``signoff/pending`` with its figures, the vector pairs that set them and
+the part that carries the spread.
 
-dr_and2_1 with A arriving last draws most at 10>01 (A = 1, B = 0, then
-A = 0, B = 1) at every corner and load. A B = 1 that arrives before A joins
-N1 to T and N0 to F while the foot level is still open, so both sides share
-charge with inner nodes that the previous cycle left low, and the side that
-stays high is restored from VPWR. With B last, A arrives first and joins N1
-or N0 only to the foot node, and with both pairs together the sharing happens
-while the network already conducts; those rows pass.
+dr_and2_1 with both pairs together, and with B last, draws most at 00>11
+and least at 01>00 at tt. The input rails carry most of that spread: A and
+B, which rise at 11, take 0.85 fJ more than A_N and B_N, which rise at 00.
+The Liberty rise capacitances account for 0.23 fJ of it; the other 0.62 fJ
+is taken after the edges, while the rails are high. By VPWR alone both rows
+pass, as they did before the bench counted every driver.
 
-dr_enc_1 draws most in cycles that sample A = 1 (0>1 and 1>1 against 0>0 and
-1>0). A is high through the precharge before such a cycle, so MN_A's channel
-joins the precharged cluster of T, Z and F, and the extra charge is lost in
-the evaluation. The effect is smaller when A changes inside the high phase,
-after the decision.
+dr_and2_1 with A arriving last draws most at 10>01 at tt and ff, and VPWR
+carries the spread. A B = 1 that arrives before A joins N1 to T and N0 to F
+while the foot level is still open, so both sides share charge with inner
+nodes that the previous cycle left low, and the side that stays high is
+restored from VPWR. The balanced dr_and2_1, with its inner nodes precharged
+and a mirror layout, is the remedy for all three rows.
+
+dr_enc_1 draws most in cycles that sample A = 1 (0>1 against 0>0 and 1>0),
+and VPWR carries the spread. A is high through the precharge before such a
+cycle, so MN_A's channel joins the precharged cluster of T, Z and F, and the
+extra charge is lost in the evaluation. The effect is smaller when A
+changes inside the high phase, after the decision.
+
+With no jidra row passing, the planted NED fault (architecture section 13)
+has no passing row to break: it stays on dr_and2_1 with both pairs
+together, the row that the balanced dr_and2_1 is meant to bring under 0.02,
+and signoff's faults check lists it as a miss until a row passes.
 
 The inverter's first hand calculation is 0.2% past its limit at ss. The step
 from 15 to 30 fF gives the expected C VPWR^2 within 0.6% at every corner, so
