@@ -378,21 +378,6 @@ proc jidra::ned::integral {times values a b} {
     return $sum
 }
 
-# times at which V crosses LEVEL downwards, by linear interpolation
-proc jidra::ned::falls {times values level} {
-    set result {}
-    set t0 [lindex $times 0]
-    set v0 [lindex $values 0]
-    foreach t1 [lrange $times 1 end] v1 [lrange $values 1 end] {
-        if {$v0 > $level && $v1 <= $level} {
-            lappend result [expr {$t0 + ($v0 - $level) * ($t1 - $t0) / ($v0 - $v1)}]
-        }
-        set t0 $t1
-        set v0 $v1
-    }
-    return $result
-}
-
 # the spans in which a pin is high, each {start end}: from the start of its
 # rise, where it passes LOW going up, to the start of its fall, where it
 # passes HIGH going down.  A pin high from the first sample starts there; a
