@@ -185,12 +185,12 @@ Characterisation above). Most of `make check` is the sign-off run. On 2 cores
 its specification rows took 596 s, its two planted faults 489 s, and its arcs
 and logic checks, which simulate every Liberty file again, 93 s and 44 s. The
 decision-margin bench runs 35 ngspice processes (3 corners and 32 mismatch
-samples at tt). The energy bench runs one ngspice process per corner, and the
-energy fault runs it again at every corner. Each process simulates 66 cycles
-of 4 ns (the 64 ordered pairs of a three-input cell and two warm-up cycles)
-with 19 supplies, 28,670 time points at the 10 ps step. In the energy bench's
-own change this took 185 s at tt, 170 s at ss and 149 s at ff on 2 cores,
-shared with the other runs.
+samples at tt). At that change one energy bench held every cell and ran one
+ngspice process per corner, and the energy fault ran it again at every
+corner. Each process simulated 66 cycles of 4 ns (the 64 ordered pairs of a
+three-input cell and two warm-up cycles) with 19 supplies, 28,670 time
+points at the 10 ps step. In the energy bench's own change this took 185 s
+at tt, 170 s at ss and 149 s at ff on 2 cores, shared with the other runs.
 
 The first routed block added `make block`, `make pairs`, `tests/block.test`
 and signoff's routed check to CI. The whole of CI was timed again in fresh
@@ -204,3 +204,20 @@ ended in `SIGNOFF OPEN` with 305 tests passed.
 
 On 2 cores the block's flow took about 1.5 minutes of that, and signoff's
 routed check 35 s.
+
+The energy benches were then split by cell (one deck per jidra cell and one
+for the kit's cells, each one ngspice session per corner), and each
+instance's CLK and input pins given sense sources. The whole of CI was timed
+again in a fresh clone of that change (commit 33264cb), alone on 2 cores
+(`taskset -c 0,1 bash .ci/run`): 10 min 53 s, ending in `SIGNOFF OPEN` with
+334 tests passed. Of the sign-off run, the specification rows took 269 s,
+the two planted faults 61 s (the NED fault re-runs only dr_and2_1's deck),
+and the arcs and logic checks 89 s and 48 s. Each energy session at tt, run
+alone on one core with `signoff sim`, took the time given in the table
+below, with the time points that its deck writes.
+
+| deck | instances | cycles | time points | time at tt, one core |
+|---|---|---|---|---|
+| `energy_dr_and2_1.sp` | 11 (6 measured, 2 pin checks, 3 inverters) | 18 | 8,132 | 21 s |
+| `energy_dr_enc_1.sp` | 8 (4 measured, 1 pin check, 3 inverters) | 7 | 3,303 | 6 s |
+| `energy_kit.sp` | 6 | 66 | 27,786 | 30 s |
