@@ -463,8 +463,8 @@ to the window that holds its middle.
 The total is the sum of the VPWR, clock and input parts, and the rows judge
 it. A single-rail pin's driver draws charge that follows the data in any
 circuit, so that part is printed beside the row and not counted in NED
-(finding D4 of the design review). A kit cell has no clock and no dual-rail
-input, so its total is its VPWR part.
+(Design review of the architecture, finding D4). A kit cell has no clock
+and no dual-rail input, so its total is its VPWR part.
 
 ``bench/ned.tcl`` reads the levels and currents that the deck writes and
 integrates them by the trapezoidal rule, which is the rule by which ngspice
