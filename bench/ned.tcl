@@ -248,37 +248,40 @@ proc jidra::ned::pairs {log k} {
     return $result
 }
 
-# mean, NED and NSD of a list of energies, with the index of the largest
-# and the smallest; NSD uses the standard deviation over all values
+# mean, least, greatest and standard deviation of a list of energies
+proc jidra::ned::summary {values} {
+    set n [llength $values]
+    if {$n == 0} {
+        error "no energies"
+    }
+    set mean [expr {[tcl::mathop::+ 0.0 {*}$values] / $n}]
+    set squares 0.0
+    foreach value $values {
+        set squares [expr {$squares + ($value - $mean) ** 2}]
+    }
+    return [dict create mean $mean min [tcl::mathfunc::min {*}$values] \
+        max [tcl::mathfunc::max {*}$values] sd [expr {sqrt($squares / $n)}]]
+}
+
+# the summary of a list of energies with NED, NSD and the index of the
+# largest and the smallest (the first of equals); NSD uses the standard
+# deviation over all values
 proc jidra::ned::statistics {values} {
     set n [llength $values]
     if {$n < 2} {
         error "$n energies: NED needs two at least"
     }
     set values [lmap value $values {expr {double($value)}}]
-    set sum 0.0
-    set hi 0
-    set lo 0
-    set i 0
-    foreach value $values {
-        set sum [expr {$sum + $value}]
-        if {$value > [lindex $values $hi]} {set hi $i}
-        if {$value < [lindex $values $lo]} {set lo $i}
-        incr i
-    }
-    set mean [expr {$sum / $n}]
-    set squares 0.0
-    foreach value $values {
-        set squares [expr {$squares + ($value - $mean) ** 2}]
-    }
-    set max [lindex $values $hi]
-    set min [lindex $values $lo]
+    set result [summary $values]
+    dict with result {}
     if {$max <= 0 || $mean <= 0} {
         error "no energy drawn (largest $max fJ, mean $mean fJ)"
     }
-    return [dict create mean $mean max $max min $min hi $hi lo $lo \
-        ned [expr {($max - $min) / $max}] \
-        nsd [expr {sqrt($squares / $n) / $mean}]]
+    dict set result hi [lsearch -exact -real $values $max]
+    dict set result lo [lsearch -exact -real $values $min]
+    dict set result ned [expr {($max - $min) / $max}]
+    dict set result nsd [expr {$sd / $mean}]
+    return $result
 }
 
 # a vector in the cell's input names, such as 01 for A = 0, B = 1
@@ -534,7 +537,7 @@ proc jidra::ned::energies {log path} {
                 if {$part eq "pin"} {
                     dict set parts pin [expr {1e15 * $charge}]
                 } else {
-                    set key [expr {$part eq "rail" ? "inputs" : $part}]
+                    set key [part_name $part]
                     dict set parts $key [expr {[dict get $parts $key] + 1e15 * $v * $charge}]
                 }
             }
@@ -545,21 +548,6 @@ proc jidra::ned::energies {log path} {
     return $result
 }
 
-# mean, least, greatest and standard deviation of a list of energies
-proc jidra::ned::summary {values} {
-    set n [llength $values]
-    if {$n == 0} {
-        error "no energies"
-    }
-    set mean [expr {[tcl::mathop::+ 0.0 {*}$values] / $n}]
-    set squares 0.0
-    foreach value $values {
-        set squares [expr {$squares + ($value - $mean) ** 2}]
-    }
-    return [dict create mean $mean min [tcl::mathfunc::min {*}$values] \
-        max [tcl::mathfunc::max {*}$values] sd [expr {sqrt($squares / $n)}]]
-}
-
 # ----------------------------------------------------------------------------
 # Figures
 # ----------------------------------------------------------------------------
@@ -568,12 +556,17 @@ proc jidra::ned::tag {load} {
     return c[string map {. p} [format %g $load]]
 }
 
+# the part of the energy that a sense adds to: every dual-rail rail to
+# inputs, CLK to clock, a single-rail pin to single
+proc jidra::ned::part_name {part} {
+    expr {$part eq "rail" ? "inputs" : $part}
+}
+
 # the parts that an instance's senses give, besides vpwr and total
 proc jidra::ned::parts_of {spec} {
     set parts {}
     foreach sense [dict get $spec senses] {
-        set part [dict get $sense part]
-        set name [expr {$part eq "rail" ? "inputs" : $part}]
+        set name [part_name [dict get $sense part]]
         if {$name ni $parts} {
             lappend parts $name
         }
@@ -608,10 +601,11 @@ proc jidra::ned::figures {log energies} {
             dict set stats $part $s
         }
         set parts [concat total vpwr [parts_of $spec]]
+        set summaries [dict create]
         foreach part $parts {
-            set s [summary [dict get $series $part]]
+            dict set summaries $part [summary [dict get $series $part]]
             foreach stat {mean min max sd} {
-                lappend result [list ${part}_${stat}_fj_$name [dict get $s $stat]]
+                lappend result [list ${part}_${stat}_fj_$name [dict get $summaries $part $stat]]
             }
         }
         lappend result [list ned_$name [dict get $stats total ned]] \
@@ -641,7 +635,7 @@ proc jidra::ned::figures {log energies} {
         }
         set spread {}
         foreach part [lrange $parts 1 end] {
-            lappend spread "$part [format %.4f [dict get [summary [dict get $series $part]] sd]] fJ"
+            lappend spread "$part [format %.4f [dict get $summaries $part sd]] fJ"
         }
         lappend notes "spread of $cell $scenario [tag $load] (standard deviation): [join $spread {, }]"
 
@@ -677,7 +671,7 @@ proc jidra::ned::inverter {log energies} {
     set means {}
     dict for {k spec} $checks {
         set values [lmap parts [dict values [dict get $energies $k]] {dict get $parts vpwr}]
-        set mean [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
+        set mean [dict get [summary $values] mean]
         lappend means [list [dict get $spec load] $mean]
     }
     lassign [lsort -real -index 0 $means] unloaded first second
@@ -710,7 +704,7 @@ proc jidra::ned::pin_checks {log energies liberty} {
     dict for {k spec} $checks {
         dict with spec {}
         set charges [lmap parts [dict values [dict get $energies $k]] {dict get $parts pin}]
-        set mean [expr {[tcl::mathop::+ 0.0 {*}$charges] / [llength $charges]}]
+        set mean [dict get [summary $charges] mean]
         set group [jidra::libread::pin [jidra::libread::cell $library $cell] $pin]
         set farads [number [jidra::libread::attribute $group rise_capacitance] "$cell $pin rise_capacitance"]
         if {$farads <= 0} {
