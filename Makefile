@@ -32,7 +32,7 @@ BLOCK_SOURCES := block/first/config.mk block/first/constraint.sdc block/first/ho
 LAYOUT_SOURCES := layout/template.tcl layout/devices.tcl layout/sabl.tcl layout/build.tcl
 CHAR_SOURCES   := char/char.tcl sim/ngspice.tcl char/verilog.tcl cells/table.tcl
 
-.PHONY: all layouts views extracted libs decks block pairs update test railcap check clean
+.PHONY: all layouts views extracted libs decks block pairs update test railcap symmetry check clean
 
 # a cell's sources sit in cells/CELL/CELL.*, so the stem appears twice
 .SECONDEXPANSION:
@@ -132,12 +132,18 @@ test:
 railcap:
 	$(TCLSH) char/railcap.tcl -pending signoff/pending cells/table.tcl $(LIBRARIES:%=lib/%.lib)
 
+# the two halves of every cell carry the same total capacitance in its
+# extracted netlist, or the pair has a row in signoff/pending
+symmetry: $(EXTRACTED)
+	$(TCLSH) char/symmetry.tcl -pending signoff/pending cells/table.tcl $(CELLS)
+
 check:
 	$(MAKE) -j $(JOBS) all
 	$(MAKE) block
 	$(MAKE) pairs
 	$(MAKE) test
 	$(MAKE) railcap
+	$(MAKE) symmetry
 	signoff run $(CONFIG)
 
 clean:

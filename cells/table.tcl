@@ -19,6 +19,7 @@ dict set jidra::table::cells dr_and2_1 {
     inputs   {A A_N B B_N CLK}
     outputs  {Y Y_N}
     pairs    {{A A_N} {B B_N} {Y Y_N}}
+    nodes    {{P P_N} {T F} {Y Y_N} {N1 N0}}
     function {
         Y   {CLK & A & B}
         Y_N {CLK & (A & B_N | A_N & (B | B_N))}
@@ -35,6 +36,7 @@ dict set jidra::table::cells dr_enc_1 {
     inputs   {A CLK}
     outputs  {Y Y_N}
     pairs    {{Y Y_N}}
+    nodes    {{P P_N} {T F} {Y Y_N}}
     state    {IQ IQN}
     next     A
     clock    CLK
