@@ -81,10 +81,11 @@ test is not built yet, the table says so, and the part stands as a row of
        ``tests/railcap.test`` (a pair just under and just past 2%, the
        unequal pair in both orders, a missing, garbled or incomplete Liberty
        file, and the pending rows that keep a miss open). ``make railcap``
-       finds B and B_N of dr_and2_1 4.2% to 6.3% apart through their wiring
-       (row ``railcap:dr_and2_1:B`` of ``signoff/pending``). The balance
-       check of the routed block is not written yet (row
-       ``plan:check:balance``).
+       finds every pair within 2% in the Liberty files of the change that
+       precharged dr_and2_1's inner nodes, where li stubs on A_N and B_N
+       balance the wiring by which B was 4.2% to 6.3% over B_N before
+       (specification, section 3.2). The balance check of the routed block
+       is not written yet (row ``plan:check:balance``).
    * - R6
      - A balance ratio of 1.10 lets a routed pair add more than the NED
        ceiling.
@@ -262,7 +263,62 @@ states it and what was done.
        block.
    * - C5
      - The NED fault had no passing row to break.
-     - One NED row per cell and scenario, so ``ned_dr_and2_1_together``
-       passes, and the fault ``tests/faults/ned_bump.patch`` raises one of
-       its energies just past 0.02 and must fail it (specification,
-       section 6).
+     - One NED row per cell and scenario. Since dr_and2_1's inner nodes are
+       precharged, ``ned_dr_and2_1_together`` passes at every corner, and
+       the fault ``tests/faults/ned_bump.patch``, which moves its NED to
+       0.0205, fails it; signoff's faults check passes on the signoff run
+       of that change (specification, section 6.4).
+
+4. Findings of the review after the third landing
+=================================================
+
+The review of the plan's change after the third landing (energy counted at
+every driver, the mirror-image layout rule, the encoder study, one energy
+deck per cell) raised the five findings below, D1 to D5. Each is entered
+here with the test or run that covers it, or the reason that none does yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 55
+
+   * - Finding
+     - What held
+     - Test or run
+   * - D1
+     - The within-die energy deck was left out of the CI budget.
+     - None yet. The within-die deck is not built (row
+       ``plan:bench:energy_wid``); its time on 2 cores is recorded in the
+       README when it is. CI runs the nominal decks only, and their times are
+       in the README's table of measured times.
+   * - D2
+     - An encoder that cannot meet its share stops every release.
+     - The encoder's energy rows ``ned_dr_enc_1_before`` and
+       ``ned_dr_enc_1_inside`` run at tt, ss and ff in every signoff run and
+       stay listed misses in ``signoff/pending`` (NED 0.0268 to 0.0461 in
+       the signoff run of the change that precharged dr_and2_1's inner
+       nodes). The share is not raised. The encoder's redesign is ordered
+       before the pin rework.
+   * - D3
+     - The symmetry rule measured wiring only.
+     - ``char/symmetry.tcl`` (``make symmetry``, run in CI) measures the
+       total small-signal capacitance of each node with ngspice on the
+       extracted netlist and the kit's models, and holds each pair within
+       2% (specification, section 3.2). ``tests/symmetry.test`` covers a pair
+       just under and just past 2%, the larger member in both orders, a node
+       missing from the netlist, a garbled and a missing netlist, ngspice
+       stopping, and the pending rows that keep a miss open. Test
+       symmetry-1.2 holds the figure of Y against a hand calculation from
+       the model parameters and the extracted wiring within 5%.
+   * - D4
+     - Single-rail pins had no per-cycle driver charge.
+     - ``bench/ned.tcl`` counts a single-rail pin edge by edge within its
+       own cycle and prints it beside the row, outside NED
+       (``tests/energy.test``, and the pin checks ``pin_charge_*`` of the
+       energy benches; specification, section 6.2).
+   * - D5
+     - The cross-coupled pair cannot be a mirror image.
+     - Not drawn yet. dr_and2_1 still crosses P and P_N on two met1 tracks
+       of the first layout, and the symmetry check finds P 2.7% heavier than
+       P_N (row ``symmetry:dr_and2_1:P``). The crossing with equal li1 and
+       poly lengths comes with the mirror-image layout of the cell (row
+       ``plan:layout:dr_and2_1_mirror``).

@@ -125,12 +125,18 @@ reference conducts.
 -------------
 
 The DPDN is the decision tree on A, then B: Z feeds A to N1 and A_N to N0;
-N1 feeds B to T and B_N to F; N0 feeds B and B_N, both to F. In the layout
-the footer, the A level and the B level are separate diffusions, and the B
-level is ordered B_N, B_N, B, B, so that the two gates of each B rail are
-neighbours joined by one poly bar; the bars of B and B_N sit at the same
-height and have the same poly length. The devices and their sizes are given
-in the table below.
+N1 feeds B to T and B_N to F; N0 feeds B and B_N, both to F. Two
+pfet_01v8_hvt gated by CLK, MP_PN1 and MP_PN0, precharge N1 and N0 to VPWR,
+so that an input pair that arrives before the foot level finds both inner
+nodes high whatever the previous cycle left there (architecture,
+section 2.2). In the layout the footer, the A level and the B level are
+separate diffusions, and the B level is ordered B_N, B_N, B, B, so that the
+two gates of each B rail are neighbours joined by one poly bar; the bars of
+B and B_N sit at the same height and have the same poly length. The
+precharge pfets sit over the footer on its two gate lines, with their
+shared VPWR contact over the footer's source, so one poly bar and one
+contact serve all four CLK gates of the network. The devices and their
+sizes are given in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -151,6 +157,10 @@ in the table below.
      - 0.50
      - 0.15
      - 2
+   * - MP_PN1, MP_PN0 (precharge of N1 and N0)
+     - 0.42
+     - 0.15
+     - 1
    * - MN_SA0, MN_SA1
      - 0.42
      - 0.15
@@ -171,6 +181,100 @@ in the table below.
      - 1.00
      - 0.15
      - 1
+
+Two li stubs balance the input pairs, and they are the cell's only
+balancing shapes. A's rail passes N1's li and the drop of CLK, which A_N's
+does not, and B's bar crosses the break between the B-level diffusions and
+runs beside CLK's drop, which B_N's does not. A stub rises from A_N's gate
+contact to y = 1.93 um and one from B_N's to y = 2.29 um, lengths set so
+that the rise, fall and average capacitances of both rails of each pair
+agree within 2% at every corner (``make railcap``, section 7.6). The stubs
+add 0.020 fF to A_N and 0.057 fF to B_N in the extracted netlist.
+
+The cell is not yet drawn as two mirror-image halves (row
+``plan:layout:dr_and2_1_mirror`` of ``signoff/pending``). The DPDN sits
+left of the sense amplifier, T and F run to it on met1 tracks of different
+lengths, both output inverters sit right of it, and P and P_N cross on two
+met1 tracks. The total capacitance of each node pair, measured by
+``make symmetry`` at tt (section 7.3), is given in the table below, before
+the precharge of N1 and N0 (the extraction of commit 71d23cd, which
+``tests/cases/symmetry/and2_extracted.spice`` holds) and after it (the
+extraction of this change).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pair
+     - Before (fF)
+     - Ratio
+     - After (fF)
+     - Ratio
+   * - P, P_N
+     - 4.804, 4.680
+     - 1.027
+     - 4.804, 4.680
+     - 1.027
+   * - T, F
+     - 1.473, 2.493
+     - 1.692
+     - 1.473, 2.497
+     - 1.696
+   * - Y, Y_N
+     - 2.038, 2.022
+     - 1.008
+     - 2.038, 2.022
+     - 1.008
+   * - N1, N0
+     - 2.176, 1.564
+     - 1.392
+     - 2.633, 2.398
+     - 1.098
+
+Y and Y_N are within the 2% of the rule; the other pairs are rows of
+``signoff/pending``. F carries three B-level drains against one on T and
+twice T's extracted wiring (1.176 against 0.581 fF), and its met1 track runs
+across the B level while T's stops beside the core. P is heavier through
+its crossing track and the li by which Y_N's gate takes it. The precharge
+pfets brought N1 and N0 closer, because both now carry a pfet drain, but
+N1's li still runs over the whole network. The mirror-image layout is the
+remedy for all three.
+
+The cell before and after the precharge of N1 and N0 is compared in the
+table below. Before is commit 71d23cd, whose energy deck ``signoff sim``
+ran at each corner; after is the signoff run of this change. The delay is
+read from the typical Liberty of each, and the worst NED is over tt, ss and
+ff at 0.5 fF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - After
+   * - Area (um2)
+     - 28.778 (23 sites)
+     - 28.778 (23 sites)
+   * - Mean energy, tt, 0.5 fF, inputs together (fJ)
+     - 70.1
+     - 89.5
+   * - CLK to Y rise at the middle point, tt (ps)
+     - 321
+     - 340
+   * - Worst NED, inputs together
+     - 0.0249 (ss)
+     - 0.0134 (tt)
+   * - Worst NED, A last
+     - 0.0300 (ss)
+     - 0.0112 (tt)
+   * - Worst NED, B last
+     - 0.0218 (tt)
+     - 0.0122 (tt)
+
+The precharge of N1 and N0 costs 28% more energy per cycle and 19 ps of
+evaluation delay, and brings every row under 0.02 at every corner. The
+energy goes to the two inner nodes, which now charge to VPWR in every
+precharge, and to the CLK pin, which drives four more gates (6.14 against
+4.78 fF at tt).
 
 3.3 dr_enc_1
 ------------
@@ -252,7 +356,10 @@ arriving last, and a rail that should stay low and passes 10% of VPWR fails
 it (section 7.1). The footer, whose width sets the speed of evaluation, has
 two fingers of 0.50 um, and MN_A and MN_AN, in series with it, are drawn at
 the same width. The output inverters copy the output stage of
-sky130_fd_sc_hd__and2_1, an nfet of 0.65 um and a pfet of 1.00 um.
+sky130_fd_sc_hd__and2_1, an nfet of 0.65 um and a pfet of 1.00 um. The
+precharge pfets of N1 and N0 are 0.42 by 0.15 um, the least pfet of the
+template: they have the whole low phase of CLK to restore a node of about
+2.5 fF, and a wider drain would only add to the charge of every cycle.
 
 In dr_enc_1 the decision is the design problem. While CLK is low, T, F and Z
 charge from the precharged sense nodes, and MN_A starts the evaluation with
@@ -494,11 +601,13 @@ window of every deck again with ngspice's own cumulative trapezoid
 clock waveform, and compares it with the first; for the kit's deck the
 figure is printed and gates nothing, for the same reason of signoff's, and
 stands as a row of ``signoff/pending``. The third is the second calculation
-of pin charge: in the pin checks no inner node moves against the pin (with
-every input low, dr_and2_1's CLK discharges nothing as it rises; with CLK
-low, the precharge holds every inner node while the data pin rises), and
+of pin charge: in the pin checks no inner node was to move against the pin
+(with every input low, dr_and2_1's CLK discharges nothing as it rises; with
+CLK low, the precharge holds the sense nodes while the data pin rises), and
 the charge that the pin takes over its span is compared with the corner's
-Liberty rise_capacitance times VPWR. dr_enc_1's A is a single-rail pin, so
+Liberty rise_capacitance times VPWR. Since N1 is precharged, dr_and2_1's A
+no longer meets that premise: as A rises with CLK low, MN_A charges the
+floating foot node Z from N1 (section 6.4). dr_enc_1's A is a single-rail pin, so
 its check also stands for the single-rail part. The rows are given in the
 table below.
 
@@ -524,7 +633,7 @@ table below.
      - 0.85 to 1.15
 
 A sense source on the wrong pin, or an integral over the wrong edge, fails
-the pin rows. On the tt run of section 6.3, CLK's charge (8.08 fC) over A's
+the pin rows. On the tt run of commit 71d23cd, CLK's charge (8.08 fC) over A's
 Liberty charge (1.66 fC) is 4.86, and A's (1.54 fC) over CLK's (8.64 fC) is
 0.18; integrated from the start of each fall to the start of the next rise,
 the same waveforms give -8.08 fC and -1.54 fC, ratios of -0.94 and -0.92
@@ -539,7 +648,9 @@ copy of the script, together with hand calculations of every part.
 The NED of each cell and scenario, at the worse of its two loads, is given in
 the table below beside the kit's cells, with the NED of the VPWR part alone
 at the same load. The figures come from ``signoff run signoff/jidra.toml``
-on the change that counted the charge of every driver
+on this change, which precharges dr_and2_1's inner nodes; dr_enc_1's and
+the kit's figures are those of the change that counted the charge of every
+driver, which this change leaves as they were
 (``build/signoff/jidra/spec/values.csv`` and each bench's ``post.log``).
 Every row of a jidra cell is held to 0.02 at every corner. The worse load
 is 0.5 fF in every jidra row and 5 fF in every kit row.
@@ -556,25 +667,25 @@ is 0.5 fF in every jidra row and 5 fF in every kit row.
      - Mean energy, tt, least load (fJ): total (VPWR, clock, inputs)
    * - dr_and2_1
      - together
-     - 0.0234
-     - 0.0249
-     - 0.0225
-     - 0.0147
-     - 70.1 (46.4, 15.6, 8.1)
+     - 0.0134
+     - 0.0117
+     - 0.0122
+     - 0.0066
+     - 89.5 (61.6, 20.4, 7.4)
    * - dr_and2_1
      - A last
-     - 0.0287
-     - 0.0300
-     - 0.0265
-     - 0.0328
-     - 70.8 (46.8, 15.6, 8.4)
+     - 0.0112
+     - 0.0084
+     - 0.0106
+     - 0.0066
+     - 89.6 (61.6, 20.4, 7.5)
    * - dr_and2_1
      - B last
-     - 0.0218
-     - 0.0212
-     - 0.0211
-     - 0.0163
-     - 70.2 (46.5, 15.6, 8.1)
+     - 0.0122
+     - 0.0077
+     - 0.0116
+     - 0.0100
+     - 89.1 (61.7, 20.4, 6.9)
    * - dr_enc_1
      - A before the edge
      - 0.0422
@@ -622,37 +733,32 @@ charge back into its driver.
 The kit's NED is above 1 because some cycles return charge to VPWR. Its mean
 energy is lower than a jidra cell's because a static gate draws nothing in a
 cycle whose output holds, which is the dependence on data that the jidra
-cells remove. At 15 fF the jidra rows fall to 0.0135, 0.0173 and 0.0126 for
-dr_and2_1 and to 0.0284 and 0.0199 for dr_enc_1 at tt. Counting the clock
-and the inputs raises every dr_and2_1 row but A last, whose spread sits in
-VPWR, and lowers both dr_enc_1 rows, whose clock charge adds to every cycle
-and follows the data little. The checks of section 6.2 give 1.0287, 1.0324
-and 1.0219 (energy_cv2), 1.0052, 1.0036 and 1.0061 (energy_cv2_step), at
-most 6.5e-6 (energy_second of both jidra decks; 1.5e-5 printed for the
-kit's), 0.935, 0.943 and 0.933 for dr_and2_1's CLK, 0.926, 0.943 and 0.910
-for its A and 0.986, 0.988 and 0.987 for dr_enc_1's A (pin_charge) at tt,
-ss and ff.
+cells remove. At 15 fF the jidra rows fall to 0.0089, 0.0074 and 0.0080 for
+dr_and2_1 and to 0.0284 and 0.0199 for dr_enc_1 at tt. In dr_and2_1 every
+row now draws most at 00>11 at tt; counting the clock and the inputs
+raises its rows at tt and ff, where the inputs and the clock carry most of
+the spread, and lowers A last and B last at ss (0.0084 and 0.0077 against 0.0137 and
+0.0107 from VPWR alone). It lowers both dr_enc_1 rows, whose clock charge adds to every
+cycle and follows the data little. The checks of section 6.2 give 1.0286,
+1.0323 and 1.0219 (energy_cv2), 1.0052, 1.0036 and 1.0061
+(energy_cv2_step), at most 1.2e-5 (energy_second of both jidra decks;
+1.5e-5 printed for the kit's), 0.930, 0.940 and 0.926 for dr_and2_1's CLK,
+0.714, 0.731 and 0.703 for its A and 0.986, 0.988 and 0.987 for dr_enc_1's
+A (pin_charge) at tt, ss and ff.
 
 6.4 Misses
 ----------
 
-Every jidra row is over its limit at every corner. Each is a row of
-``signoff/pending`` with its figures, the vector pairs that set them and
-the part that carries the spread.
-
-dr_and2_1 with both pairs together, and with B last, draws most at 00>11
-and least at 01>00 at tt. The input rails carry most of that spread: A and
-B, which rise at 11, take 0.85 fJ more than A_N and B_N, which rise at 00.
-The Liberty rise capacitances account for 0.23 fJ of it; the other 0.62 fJ
-is taken after the edges, while the rails are high. By VPWR alone both rows
-pass, as they did before the bench counted every driver.
-
-dr_and2_1 with A arriving last draws most at 10>01 at tt and ff, and VPWR
-carries the spread. A B = 1 that arrives before A joins N1 to T and N0 to F
-while the foot level is still open, so both sides share charge with inner
-nodes that the previous cycle left low, and the side that stays high is
-restored from VPWR. The balanced dr_and2_1, with its inner nodes precharged
-and a mirror layout, is the remedy for all three rows.
+Every row of dr_and2_1 passes at every corner. Before this change its rows
+were 0.0211 to 0.0300: with A last, a B = 1 that arrived before A joined N1
+to T and N0 to F while the foot level was still open, so both sides shared
+charge with inner nodes that the previous cycle had left low, and the side
+that stayed high was restored from VPWR. With N1 and N0 precharged, an
+early B finds them at VPWR whatever the data, and the VPWR part of that row
+fell from 0.0328 to 0.0066 at tt. Both of dr_enc_1's rows are over their
+limit at every corner, and each is a row of ``signoff/pending`` with its
+figures, the vector pairs that set them and the part that carries the
+spread.
 
 dr_enc_1 draws most in cycles that sample A = 1 (0>1 against 0>0 and 1>0),
 and VPWR carries the spread. A is high through the precharge before such a
@@ -660,10 +766,21 @@ cycle, so MN_A's channel joins the precharged cluster of T, Z and F, and the
 extra charge is lost in the evaluation. The effect is smaller when A
 changes inside the high phase, after the decision.
 
-With no jidra row passing, the planted NED fault (architecture section 13)
-has no passing row to break: it stays on dr_and2_1 with both pairs
-together, the row that the balanced dr_and2_1 is meant to bring under 0.02,
-and signoff's faults check lists it as a miss until a row passes.
+The planted NED fault (architecture section 13) now has a passing row to
+break: it moves dr_and2_1's NED with both pairs together to 0.0205, and
+signoff's faults check finds that row failing with the fault and passing
+without it.
+
+The pin check of dr_and2_1's A takes 0.714, 0.731 and 0.703 of the Liberty
+rise capacitance times VPWR (1.31 against 1.83 fC at tt), under the 0.85
+of its row. The check holds CLK low while A rises, and with N1 precharged
+MN_A then charges the floating foot node Z from N1, so A's gate faces a
+channel near VPWR less a threshold and takes little inversion charge. The
+Liberty's figure is the mean of every rise of A in the characterisation
+cycles, those with CLK high too, where the footer holds Z at VGND.
+``tests/second.test`` 1.3 now takes a rise of each kind against the same
+figure and agrees within 15%; a pin check that does the same is the remedy,
+and the row stands in ``signoff/pending`` until then.
 
 The inverter's first hand calculation is 0.2% past its limit at ss. The step
 from 15 to 30 fF gives the expected C VPWR^2 within 0.6% at every corner, so
@@ -850,6 +967,9 @@ given in the table below.
    * - ``char/railcap.tcl`` (``make railcap``)
      - both rails of every input pair within 2% in capacitance,
        rise_capacitance and fall_capacitance, in every Liberty file
+   * - ``char/symmetry.tcl`` (``make symmetry``)
+     - P against P_N, T against F, Y against Y_N and N1 against N0 within
+       2% in total capacitance, on the extracted netlist at tt
    * - bench ``setup_fall``, rows ``setup_fall_works`` and
        ``setup_fall_disturbed``
      - dr_and2_1 at the middle point of each setup_falling table, in both
@@ -858,12 +978,33 @@ given in the table below.
    * - ``tests/second.test``
      - the CLK to Y delay and transition at the middle point and A's
        capacitance of the typical Liberty against a deck written apart from
-       the characteriser, at a 1 ps step, within 5%, 5% and 15%
+       the characteriser, at a 1 ps step, within 5%, 5% and 15%; the
+       capacitance from a rise of A with CLK low, one with CLK high and a
+       fall
 
 Signoff leaves the setup of dr_and2_1 to the falling edge unsimulated: with
 ``precharge = "!CLK"`` no input sequence it may drive lets a rail rise while
 CLK falls. The bench ``setup_fall`` stands in, and the item is the row
 ``own:arcs:dr_and2_1/setup_falling`` of ``signoff/pending``.
+
+The symmetry check measures each node with ngspice on the extracted netlist
+and the kit's models, with CLK and every input rail low and VPWR at the
+corner's voltage. Every node but the supplies and the inputs is held at its
+operating point through 1 uF to a source without AC, so the figure is the
+sum of every capacitance on the node, wiring, junctions and gates together,
+as the extracted netlist leaves junction and gate charge to the models
+(design review, finding D3). The node under test takes 1 V of AC at 1 GHz,
+and its capacitance is the imaginary part of its current over the angular
+frequency. The figures are flat within 0.01% from 316 MHz to 3.16 GHz.
+Between T and F the equaliser, in weak inversion a few mV apart, loads the
+higher side more, so each member is given half of the charge it sends into
+the other less half of what it takes from it, and a mirrored cell then
+reads equal within 0.003%. Test symmetry-1.2 holds Y of the extraction of
+commit 71d23cd (2.038 fF) within 5% of a hand calculation from the model
+parameters and the extracted wiring: 0.723 fF of wiring, 0.425 and
+0.362 fF of drain junction of the nfet at 0 V and the pfet reverse-biased
+by VPWR, 0.160 and 0.071 fF of overlap, and 0.235 fF of the on nfet's
+channel, 1.977 fF in all.
 
 7.4 Results
 -----------
@@ -871,8 +1012,10 @@ CLK falls. The bench ``setup_fall`` stands in, and the item is the row
 The figures of each cell at the middle point of the grid (0.12 ns slew and
 8.9 fF, the kit's grid point 0.1225 ns and 8.9 fF) are given in the table
 below, beside sky130_fd_sc_hd__and2_1 and dfxtp_1 from the kit's Liberty.
-They are read from the committed Liberty files, which ``make libs`` of this
-change wrote. Delays are the slowest side state's.
+They are read from the committed Liberty files; ``make libs`` of this change
+wrote dr_and2_1's and that of the change that added the characteriser
+dr_enc_1's, which this change leaves as they were. Delays are the slowest
+side state's.
 
 .. list-table::
    :header-rows: 1
@@ -885,45 +1028,45 @@ change wrote. Delays are the slowest side state's.
      - Kit, tt
    * - dr_and2_1
      - CLK to Y rise (evaluate), ps
-     - 321
-     - 544
-     - 223
+     - 340
+     - 581
+     - 235
      - and2_1 A to X rise: 179
    * - dr_and2_1
      - CLK to Y fall (precharge), ps
-     - 426
-     - 645
-     - 318
+     - 271
+     - 414
+     - 201
      - and2_1 A to X fall: 195
    * - dr_and2_1
      - A last to Y rise, ps
-     - 326
-     - 545
-     - 230
+     - 350
+     - 584
+     - 246
      - 
    * - dr_and2_1
      - Y rise transition, ps
-     - 146
-     - 215
-     - 120
+     - 154
+     - 227
+     - 125
      - and2_1 X: 102
    * - dr_and2_1
      - setup of A to CLK fall, ps
-     - 235
-     - 411
-     - 155
+     - 313
+     - 561
+     - 213
      - 
    * - dr_and2_1
      - capacitance A, A_N, B, B_N, CLK, fF
-     - 0.82, 0.81, 1.33, 1.26, 4.78
-     - 0.80, 0.79, 1.29, 1.23, 4.62
-     - 0.84, 0.83, 1.36, 1.29, 4.91
+     - 0.87, 0.87, 1.33, 1.34, 6.14
+     - 0.86, 0.85, 1.30, 1.30, 5.88
+     - 0.89, 0.89, 1.38, 1.37, 6.29
      - and2_1 A: 1.46
    * - dr_and2_1
      - cell leakage, pW
-     - 29.6
-     - 31.1
-     - 49.2
+     - 45.1
+     - 44.2
+     - 74.6
      - and2_1: 2.7
    * - dr_enc_1
      - CLK to Y rise, A = 1, ps
@@ -958,7 +1101,9 @@ change wrote. Delays are the slowest side state's.
 
 A jidra rail is slower than the kit's AND because the sense amplifier must
 flip before the output inverter switches, and its precharge goes through the
-same two stages. dr_enc_1 decides A = 0 against the weaker reference branch
+same two stages. Precharging N1 and N0 made dr_and2_1's precharge faster
+(271 against 426 ps at tt) and its evaluation slower (340 against 321 ps),
+and lengthened the setup of A to the falling edge (313 against 235 ps). dr_enc_1 decides A = 0 against the weaker reference branch
 (0.42 by 1.00 um against MN_A's 0.42 by 0.15 um), so Y_N rises about 200 ps
 after Y would. Its rising
 setup and its hold of a falling A are the largest: a late 1 must still beat
@@ -1060,16 +1205,17 @@ times).
 7.6 Misses
 ----------
 
-B and B_N of dr_and2_1 differ in capacitance by 4.2% to 6.3% in every
-Liberty file (4.6% to 6.2% at tt), as ``make railcap`` reports, over the 2%
-of the rail rule. Their gates are equal, two nfets of 0.42 by 0.15 um each,
-and the difference is in the wiring. Summed over the capacitors of each net
-in the extracted netlist that ``make extracted`` writes
-(``build/extracted/dr_and2_1.spice``), B carries 0.61 fF against 0.54 fF for
-B_N, of which 0.18 against 0.13 fF is to the substrate (VNB) and 0.044
-against 0.016 fF to CLK. The pair is the row ``railcap:dr_and2_1:B`` of
-``signoff/pending`` until the pin rework that follows the first routed
-block (section 8) redraws these wires.
+Both rails of every input pair agree within 2% in every Liberty file of this
+change (``make railcap``: at most 1.019, B_N's rise capacitance at tt).
+Before it, B carried 4.2% to 6.3% more than B_N through its wiring (0.61
+against 0.54 fF in the extraction of commit 71d23cd), and the precharge of
+N1 and N0 put A 2.0% to 3.8% over A_N. The li stubs of section 3.2 balance
+both pairs. Their lengths sit in a narrow window, because the rise and
+fall capacitances of a pair differ in opposite senses: B's fall
+capacitance exceeds B_N's by 6% while its rise capacitance exceeds it by
+2% to 4.5%, so a stub long enough for the one must not overshoot the other.
+The three node pairs of the symmetry check over 2% and the pin check of A
+are the misses of dr_and2_1 (sections 3.2 and 6.4).
 
 8. Routed block
 ===============
@@ -1210,7 +1356,11 @@ capacitance of the pair over the lesser. The worst and median ratios over the
      - 1.142
 
 These ratios are the baseline of plain routing, which the balanced routing of
-release 0.2 must beat; no limit is set on them yet. The output pair
+release 0.2 must beat; no limit is set on them yet. The block built again
+with this change's dr_and2_1, whose pins sit where they did, gives 1.461
+worst (g5_dr_and2_1) and 1.087 median in total, and 2.553 (s5_dr_enc_1) and
+1.163 by wire alone (``make pairs`` in ``make check`` on 6 cores): the
+plain router's choices move with the cells' other shapes. The output pair
 ``y[0]``, ``y_n[0]`` carries no pin load, so its total ratio is its wire
 ratio. The routed lengths of the rail with the largest wire capacitance
 (r13_n: met1 2.27, met2 5.22, met3 7.82 and met4 14.28 um), times the

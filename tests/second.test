@@ -9,8 +9,10 @@ source [file join $::root char libread.tcl]
 # its own sources, one cycle to warm up, the timed cycle after it.  Delay
 # and transition must agree within 5%, which a swapped edge (the precharge
 # delay is a third longer) or a table read at the wrong grid point fails;
-# the pin capacitance within 15%, because the Liberty averages edges taken
-# with CLK high and low and this deck times A's edges with CLK low only.
+# the pin capacitance within 15%, because the Liberty averages every edge of
+# its cycles while this deck takes one rise with CLK low, one with CLK high
+# and one fall.  With N1 precharged, a rise with CLK low finds MN_A's
+# source floating and draws about half the charge of one with CLK high.
 
 proc second_run {} {
     if {[info exists ::second_values]} {
@@ -30,7 +32,7 @@ proc second_run {} {
         error "ngspice failed: $output"
     }
     set values [dict create]
-    foreach name {delay slew q_rise0 q_rise1 q_fall0 q_fall1} {
+    foreach name {delay slew q_rise0 q_rise1 q_fall0 q_fall1 q_rise2 q_rise3} {
         if {![regexp -line "^$name\\s+=\\s+(\\S+)" $output -> value]} {
             error "the second simulation printed no $name"
         }
@@ -74,11 +76,12 @@ test second-1.2 {Y's rise transition at the middle point agrees within 5%} -body
     within [expr {[dict get $values slew] * 1e9}] $table 0.05
 } -result ok
 
-test second-1.3 {A's capacitance, charge over swing of both edges, agrees within 15%} -body {
+test second-1.3 {A's capacitance, charge over swing of both edges with CLK low and high, agrees within 15%} -body {
     set values [second_run]
-    set rise [expr {[dict get $values q_rise1] - [dict get $values q_rise0]}]
+    set low  [expr {[dict get $values q_rise1] - [dict get $values q_rise0]}]
+    set high [expr {[dict get $values q_rise3] - [dict get $values q_rise2]}]
     set fall [expr {[dict get $values q_fall0] - [dict get $values q_fall1]}]
-    set measured [expr {($rise + $fall) / 2.0 / 1.8 * 1e12}]
+    set measured [expr {(($low + $high) / 2.0 + $fall) / 2.0 / 1.8 * 1e12}]
     set table [jidra::libread::attribute [jidra::libread::pin [typical] A] capacitance]
     within $measured $table 0.15
 } -result ok

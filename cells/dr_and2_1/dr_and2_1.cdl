@@ -10,9 +10,13 @@ MP_SA1 P_N  P   VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 MN_SA0 P    P_N F    VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
 MN_SA1 P_N  P   T    VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
 
-* precharge
+* precharge of the sense amplifier
 MP_PC0 P    CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 MP_PC1 P_N  CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+
+* precharge of the inner nodes
+MP_PN1 N1   CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+MP_PN0 N0   CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 
 * equaliser
 MN_EQ  T    VPWR F   VNB sky130_fd_pr__nfet_01v8     w=0.42 l=1.00

@@ -7,6 +7,7 @@
 # ----------------------------------------------------------------------------
 
 set wa      0.50   ;# foot level: footer fingers, A and A_N
+set wp      0.42   ;# precharge of N1 and N0
 set wb      0.42   ;# input B level
 set core_size {wn 0.42 ln 0.15 wp 0.42 leq 1.00}
 set out_size  {wno 0.65 wpo 1.00}
@@ -76,9 +77,39 @@ jidra::hwire locali $l2 $at(fa.c0) $at(ft.c1) $li
 jidra::gate_pad $at(fa.g1) $gya $l3 -0.10 x
 jidra::gate_pad $at(fa.g2) $gya $l3  0.10 x
 
-# CLK bar over the footer
+# Balancing stub: A passes N1's li and CLK's drop that A_N does not, so
+# A_N's pad runs up in li until the Liberty rise and fall capacitances of
+# both rails agree within 2% at every corner (make railcap).
+jidra::strip [expr {$at(fa.g2) + 0.10}] $l3 1.93
+
+# precharge of the inner nodes over the footer, on its gate lines:
+# N0 -CLK- VPWR -CLK- N1
+set pn [jidra::chain p [lindex [dict get $f0 box] 0] $wp {N0 CLK VPWR CLK N1}]
+set pnlo [lindex [jidra::contact_span $pn c0] 0]
+set py   [expr {[lindex [dict get $pn box] 1] - [jidra::r endcap]}]
+jidra::strip [jidra::at $pn c1] $pnlo 2.72
+
+# CLK bar joining the footer and precharge gates, dropped onto the CLK
+# track by met1, since the pfets' VPWR contact sits over it
 set clk_x $at(f0.c1)
-jidra::sabl::clock_bar [list $at(f0.g1) $at(f0.g2)] $gya $clk_x $l3
+foreach g [list $at(f0.g1) $at(f0.g2)] {
+    jidra::vwire poly $g $gya $py 0.15
+}
+jidra::hwire poly $l3 $at(f0.g1) $at(f0.g2) 0.15
+jidra::pcon $clk_x $l3 x
+jidra::mcon $clk_x [expr {$l3 + 0.05}] y
+jidra::vwire metal1 $clk_x [expr {$l3 + 0.05}] $jidra::sabl::m_clk 0.23
+
+# N1 down to its li level; N0 across on met1 to its low track
+set n1_x [jidra::at $pn c2]
+set n0_x [jidra::at $pn c0]
+jidra::strip $n1_x $l2 $pnlo
+jidra::hwire locali $l2 $n1_x $at(fa.c0) $li
+jidra::strip $n0_x 1.26 $pnlo
+jidra::mcon $n0_x 1.26 x
+set n0_drop [expr {$at(fa.c2) + 0.03}]
+jidra::hwire metal1 1.26 $n0_x $n0_drop $jidra::sabl::m1
+jidra::vwire metal1 $n0_drop $m_low 1.26 $jidra::sabl::m1
 
 # B_N bar over F' and B bar over the break, both at l3; the B_N bar is
 # the shorter, so a stub above its contact gives it the same poly length
@@ -92,6 +123,11 @@ jidra::hwire poly $l3 $at(fb.g3) $at(ft.g1) 0.15
 set extra [expr {($at(ft.g1) - $at(fb.g3)) - ($at(fb.g2) - $at(fb.g1))}]
 jidra::vwire poly $bn_x $l3 [expr {$l3 + $extra}] 0.15
 jidra::pcon $bn_x $l3 x
+
+# Balancing stub: B's bar crosses the break between the B-level chains and
+# runs beside CLK's drop, so B_N's pad runs up in li until both rails agree
+# within 2% (make railcap).
+jidra::strip $bn_x $l3 2.29
 jidra::pcon $b_x  $l3 x
 
 # ----------------------------------------------------------------------------
@@ -102,7 +138,7 @@ jidra::pcon $b_x  $l3 x
 # clears the B gate
 set core [jidra::sabl::core [expr {[lindex [dict get $ft box] 2] - 0.04}] $core_size]
 jidra::sabl::sides $core [list $at(ft.c0)] [list $at(fb.c1) $at(fb.c3)]
-jidra::sabl::clock $core $clk_x
+jidra::hwire metal1 $jidra::sabl::m_clk $clk_x [dict get $core pc0_pad] $jidra::sabl::m1
 set out [jidra::sabl::outputs $core $out_size]
 
 # ----------------------------------------------------------------------------

@@ -28,18 +28,18 @@ module dr_and2_1 (
     assign Y_N = CLK & (A & B_N | A_N & (B | B_N));
 
     specify
-        (CLK => Y) = (0.321, 0.426);
-        (posedge A => (Y +: A)) = (0.326);
-        (posedge B => (Y +: B)) = (0.318);
-        (CLK => Y_N) = (0.328, 0.436);
-        (posedge A => (Y_N +: A)) = (0.333);
-        (posedge A_N => (Y_N +: A_N)) = (0.333);
+        (CLK => Y) = (0.340, 0.271);
+        (posedge A => (Y +: A)) = (0.350);
+        (posedge B => (Y +: B)) = (0.320);
+        (CLK => Y_N) = (0.364, 0.273);
+        (posedge A => (Y_N +: A)) = (0.378);
+        (posedge A_N => (Y_N +: A_N)) = (0.379);
         (posedge B => (Y_N +: B)) = (0.316);
-        (posedge B_N => (Y_N +: B_N)) = (0.327);
-        $setup(posedge A, negedge CLK, 0.235);
-        $setup(posedge A_N, negedge CLK, 0.254);
-        $setup(posedge B, negedge CLK, 0.240);
-        $setup(posedge B_N, negedge CLK, 0.248);
+        (posedge B_N => (Y_N +: B_N)) = (0.350);
+        $setup(posedge A, negedge CLK, 0.313);
+        $setup(posedge A_N, negedge CLK, 0.314);
+        $setup(posedge B, negedge CLK, 0.241);
+        $setup(posedge B_N, negedge CLK, 0.269);
     endspecify
 
 endmodule
