@@ -486,11 +486,13 @@ proc jidra::energy::inverter_lines {kVar logsVar spansVar currentsVar levelsVar}
     return $lines
 }
 
-# the pin checks of a cell, in which no inner node moves against the pin:
-# the first data input high once per cycle with CLK held low, so that the
-# precharge holds every inner node, and for a precharged cell CLK running
-# with every input rail held low, so that no evaluation discharges a node.
-# A sampler evaluates in every cycle, so its CLK has no such check.
+# the pin checks of a cell: the first data input high once per cycle with
+# CLK held low, and for a precharged cell CLK running with every input rail
+# held low, so that no evaluation discharges a node.  A precharged cell's
+# data input is also pulsed while CLK is high, because its inner nodes are
+# precharged and the pin's gate then faces a channel that depends on CLK;
+# the Liberty averages both kinds of edge, and so does the measure.  A
+# sampler evaluates in every cycle, so its CLK has no check.
 proc jidra::energy::pin_lines {table cell kVar logsVar spansVar currentsVar levelsVar} {
     upvar 1 $kVar k $logsVar logs $spansVar spans $currentsVar currents $levelsVar levels
     variable root
@@ -505,22 +507,31 @@ proc jidra::energy::pin_lines {table cell kVar logsVar spansVar currentsVar leve
     set level   pin_[string tolower $data]
     set last    [expr {$warmup + $checked - 1}]
 
-    set checks [list $data $level]
+    set checks [list $data $level zero]
     set title "$data with CLK low"
     if {$kind eq "precharged"} {
-        set checks [concat [list CLK clk] $checks]
-        set title "CLK with the inputs low, $title"
+        set checks [concat [list CLK clk zero] $checks [list $data $level clk]]
+        set title "CLK with the inputs low, $title, $data with CLK high"
     }
     set lines [list "" "* $cell, pin checks: $title" [pulse_source $level]]
     lappend levels $level
     foreach pin $inputs {
         dict set held $pin zero
     }
-    foreach {pin drive} $checks {
+    foreach {pin drive clock} $checks {
         incr k
         set drives $held
+        if {$pin ne "CLK"} {
+            dict set drives CLK $clock
+        }
         dict set drives $pin $drive
-        lappend lines {*}[instance $k $ports $outputs $cell $drives [list $pin]]
+        set sensed {}
+        dict for {driven node} $drives {
+            if {$node ne "zero"} {
+                lappend sensed $driven
+            }
+        }
+        lappend lines {*}[instance $k $ports $outputs $cell $drives $sensed]
         foreach out $outputs {
             lappend lines [format "c%s %s 0 0.5f" [node o $k $out] [node o $k $out]]
         }

@@ -688,8 +688,10 @@ proc jidra::ned::inverter {log energies} {
         [list cv2_step_ratio [expr {($e2 - $e1) / (($c2 - $c1) * $v * $v)}]]]
 }
 
-# the second calculation of pin charge: the mean charge of each pin check
-# over its Liberty rise_capacitance times VPWR
+# the second calculation of pin charge: the mean charge of each pin over
+# its Liberty rise_capacitance times VPWR; a pin with several checks (a
+# precharged cell's data pin with CLK low and with CLK high) takes the mean
+# of their means, as the Liberty averages the edges of its cycles
 proc jidra::ned::pin_checks {log energies liberty} {
     set checks [dict get $log pinchecks]
     if {[dict size $checks] == 0} {
@@ -700,11 +702,16 @@ proc jidra::ned::pin_checks {log energies liberty} {
     }
     set library [jidra::libread::read $liberty]
     set v [dict get $log supply]
-    set result {}
+    set means [dict create]
     dict for {k spec} $checks {
-        dict with spec {}
         set charges [lmap parts [dict values [dict get $energies $k]] {dict get $parts pin}]
-        set mean [dict get [summary $charges] mean]
+        dict lappend means [list [dict get $spec cell] [dict get $spec pin]] \
+            [dict get [summary $charges] mean]
+    }
+    set result {}
+    dict for {key values} $means {
+        lassign $key cell pin
+        set mean [dict get [summary $values] mean]
         set group [jidra::libread::pin [jidra::libread::cell $library $cell] $pin]
         set farads [number [jidra::libread::attribute $group rise_capacitance] "$cell $pin rise_capacitance"]
         if {$farads <= 0} {

@@ -601,13 +601,16 @@ window of every deck again with ngspice's own cumulative trapezoid
 clock waveform, and compares it with the first; for the kit's deck the
 figure is printed and gates nothing, for the same reason of signoff's, and
 stands as a row of ``signoff/pending``. The third is the second calculation
-of pin charge: in the pin checks no inner node was to move against the pin
-(with every input low, dr_and2_1's CLK discharges nothing as it rises; with
-CLK low, the precharge holds the sense nodes while the data pin rises), and
-the charge that the pin takes over its span is compared with the corner's
-Liberty rise_capacitance times VPWR. Since N1 is precharged, dr_and2_1's A
-no longer meets that premise: as A rises with CLK low, MN_A charges the
-floating foot node Z from N1 (section 6.4). dr_enc_1's A is a single-rail pin, so
+of pin charge: with every input low, dr_and2_1's CLK discharges nothing as
+it rises; the data pin rises once a cycle with CLK held low, and in a
+precharged cell once more in an instance of its own while CLK is high. The
+mean charge that a pin takes over its span, over its checks, is compared
+with the corner's Liberty rise_capacitance times VPWR. dr_and2_1's A needs
+both kinds of edge, because N1 is precharged: with CLK low, MN_A charges the
+floating foot node Z from N1 as A rises, so A's gate faces a channel near
+VPWR less a threshold and takes 0.71 of the Liberty figure at tt, while with
+CLK high the footer holds Z at VGND; the Liberty's figure is the mean of
+every rise of A in the characterisation cycles, which hold both. dr_enc_1's A is a single-rail pin, so
 its check also stands for the single-rail part. The rows are given in the
 table below.
 
@@ -743,7 +746,7 @@ cycle and follows the data little. The checks of section 6.2 give 1.0286,
 1.0323 and 1.0219 (energy_cv2), 1.0052, 1.0036 and 1.0061
 (energy_cv2_step), at most 1.2e-5 (energy_second of both jidra decks;
 1.5e-5 printed for the kit's), 0.930, 0.940 and 0.926 for dr_and2_1's CLK,
-0.714, 0.731 and 0.703 for its A and 0.986, 0.988 and 0.987 for dr_enc_1's
+0.938, 0.948 and 0.928 for its A and 0.986, 0.988 and 0.987 for dr_enc_1's
 A (pin_charge) at tt, ss and ff.
 
 6.4 Misses
@@ -771,16 +774,6 @@ break: it moves dr_and2_1's NED with both pairs together to 0.0205, and
 signoff's faults check finds that row failing with the fault and passing
 without it.
 
-The pin check of dr_and2_1's A takes 0.714, 0.731 and 0.703 of the Liberty
-rise capacitance times VPWR (1.31 against 1.83 fC at tt), under the 0.85
-of its row. The check holds CLK low while A rises, and with N1 precharged
-MN_A then charges the floating foot node Z from N1, so A's gate faces a
-channel near VPWR less a threshold and takes little inversion charge. The
-Liberty's figure is the mean of every rise of A in the characterisation
-cycles, those with CLK high too, where the footer holds Z at VGND.
-``tests/second.test`` 1.3 now takes a rise of each kind against the same
-figure and agrees within 15%; a pin check that does the same is the remedy,
-and the row stands in ``signoff/pending`` until then.
 
 The inverter's first hand calculation is 0.2% past its limit at ss. The step
 from 15 to 30 fF gives the expected C VPWR^2 within 0.6% at every corner, so
@@ -1214,8 +1207,8 @@ both pairs. Their lengths sit in a narrow window, because the rise and
 fall capacitances of a pair differ in opposite senses: B's fall
 capacitance exceeds B_N's by 6% while its rise capacitance exceeds it by
 2% to 4.5%, so a stub long enough for the one must not overshoot the other.
-The three node pairs of the symmetry check over 2% and the pin check of A
-are the misses of dr_and2_1 (sections 3.2 and 6.4).
+The three node pairs of the symmetry check over 2% are the misses of
+dr_and2_1 (section 3.2).
 
 8. Routed block
 ===============
