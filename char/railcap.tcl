@@ -17,12 +17,15 @@ namespace eval jidra::railcap {
     variable over     0
     variable errors   0
 
-    # greatest ratio of each pair over every file and attribute
-    variable worst [dict create]
+    # greatest ratio of each pair over every file and attribute, and the
+    # name a report line gives it, by cell:pin in lower case
+    variable worst  [dict create]
+    variable labels [dict create]
 }
 
 source [file join $jidra::railcap::root char verilog.tcl]
 source [file join $jidra::railcap::root char libread.tcl]
+source [file join $jidra::railcap::root char pending.tcl]
 
 # ----------------------------------------------------------------------------
 # Report
@@ -62,6 +65,7 @@ proc jidra::railcap::check {path cells} {
     variable compared
     variable over
     variable worst
+    variable labels
 
     if {[catch {jidra::libread::read $path} library]} {
         error_line $path - - - $library
@@ -89,7 +93,8 @@ proc jidra::railcap::check {path cells} {
                 lassign $values a b
                 set ratio [expr {max($a, $b) / min($a, $b)}]
                 incr compared
-                set key ${name}_$true
+                set key [string tolower $name:$true]
+                dict set labels $key ${name}_$true
                 if {![dict exists $worst $key] || $ratio > [dict get $worst $key]} {
                     dict set worst $key $ratio
                 }
@@ -109,55 +114,18 @@ proc jidra::railcap::check {path cells} {
 # Pending rows
 # ----------------------------------------------------------------------------
 
-# Rows keyed railcap:CELL:PIN in the pending list keep that pair's miss
-# open, as signoff's own rows do; a row under which no pair is over fails,
-# so that the list never outlives the miss.
-proc jidra::railcap::rows {path} {
-    if {![file readable $path]} {
-        error "no pending list $path"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    set rows [dict create]
-    foreach line [split $text \n] {
-        set key [lindex [regexp -inline {^\S+} $line] 0]
-        if {[string match railcap:* $key]} {
-            set fields [split $key :]
-            if {[llength $fields] != 3 || [string trim [string range $line [string length $key] end]] eq ""} {
-                error "$path: row '$key' is not railcap:CELL:PIN with a reason"
-            }
-            dict set rows [lindex $fields 1]_[lindex $fields 2] $key
-        }
-    }
-    return $rows
-}
-
-# 1 when a pair is over without a row, or a row stands over no miss
+# Rows keyed railcap:CELL:PIN keep that pair's miss open, as signoff's own
+# rows do; 1 when a pair is over without a row, or a row stands over no miss
 proc jidra::railcap::settle {path} {
     variable worst
+    variable labels
     variable limit
-    set rows [rows $path]
-    set failed 0
+    set rows [jidra::pending::rows $path railcap railcap:CELL:PIN]
+    set figures [dict create]
     dict for {key ratio} $worst {
-        if {$ratio <= $limit} continue
-        if {[dict exists $rows $key]} {
-            puts "open   [dict get $rows $key]: worst ratio [format %.5f $ratio], kept open by $path"
-        } else {
-            puts "fail   $key: worst ratio [format %.5f $ratio] and no row in $path"
-            set failed 1
-        }
+        dict set figures $key [list $ratio [dict get $labels $key] "no row"]
     }
-    dict for {key row} $rows {
-        if {![dict exists $worst $key]} {
-            puts "fail   $row: no such pair was compared; remove the row"
-            set failed 1
-        } elseif {[dict get $worst $key] <= $limit} {
-            puts "fail   $row: the pair is within [format %g [expr {($limit - 1) * 100}]]%; remove the row"
-            set failed 1
-        }
-    }
-    return $failed
+    return [jidra::pending::settle $path $rows $figures $limit "worst ratio"]
 }
 
 # ----------------------------------------------------------------------------

@@ -28,6 +28,7 @@ namespace eval jidra::symmetry {
 }
 
 source [file join $jidra::symmetry::root char char.tcl]
+source [file join $jidra::symmetry::root char pending.tcl]
 
 # ----------------------------------------------------------------------------
 # Report
@@ -457,57 +458,19 @@ proc jidra::symmetry::check {table cells names} {
 # Pending rows
 # ----------------------------------------------------------------------------
 
-# Rows keyed symmetry:CELL:NODE in the pending list, NODE the first of the
-# pair, keep that pair's miss open, as railcap's rows do; a row under which
-# no pair is over fails, so that the list never outlives the miss.
-proc jidra::symmetry::rows {path} {
-    if {![file readable $path]} {
-        error "no pending list $path"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    set rows [dict create]
-    foreach line [split $text \n] {
-        set key [lindex [regexp -inline {^\S+} $line] 0]
-        if {[string match symmetry:* $key]} {
-            set fields [split $key :]
-            if {[llength $fields] != 3 || [lindex $fields 2] eq ""
-                    || [string trim [string range $line [string length $key] end]] eq ""} {
-                error "$path: row '$key' is not symmetry:CELL:NODE with a reason"
-            }
-            dict set rows [string tolower [lindex $fields 1]:[lindex $fields 2]] $key
-        }
-    }
-    return $rows
-}
-
-# 1 when a pair is over without a row, or a row stands over no miss
+# Rows keyed symmetry:CELL:NODE, NODE the first of the pair, keep that
+# pair's miss open, as railcap's rows do; 1 when a pair is over without a
+# row, or a row stands over no miss
 proc jidra::symmetry::settle {path rows} {
     variable ratios
     variable labels
     variable limit
-    set failed 0
+    set figures [dict create]
     dict for {key ratio} $ratios {
-        if {$ratio <= $limit} continue
-        if {[dict exists $rows $key]} {
-            puts "open   [dict get $rows $key]: ratio [format %.5f $ratio], kept open by $path"
-        } else {
-            lassign [dict get $labels $key] cell label first
-            puts "fail   $cell $label: ratio [format %.5f $ratio] and no row symmetry:$cell:$first in $path"
-            set failed 1
-        }
+        lassign [dict get $labels $key] cell label first
+        dict set figures $key [list $ratio "$cell $label" "no row symmetry:$cell:$first"]
     }
-    dict for {key row} $rows {
-        if {![dict exists $ratios $key]} {
-            puts "fail   $row: no such pair was compared; remove the row"
-            set failed 1
-        } elseif {[dict get $ratios $key] <= $limit} {
-            puts "fail   $row: the pair is within [format %g [expr {($limit - 1) * 100}]]%; remove the row"
-            set failed 1
-        }
-    }
-    return $failed
+    return [jidra::pending::settle $path $rows $figures $limit ratio]
 }
 
 # ----------------------------------------------------------------------------
@@ -540,7 +503,7 @@ proc jidra::symmetry::main {argv} {
     # a garbled list fails before the simulation
     set rows {}
     if {$pending ne ""} {
-        set rows [rows $pending]
+        set rows [jidra::pending::rows $pending symmetry symmetry:CELL:NODE]
     }
 
     set corner [check $table $cells $names]

@@ -8,7 +8,7 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 # case pending list when -pending NAME leads; returns {exit-code output}
 proc railcap {args} {
     set options {}
-    set dir [scratch_project char/railcap.tcl char/verilog.tcl char/libread.tcl cells/table.tcl]
+    set dir [scratch_project char/railcap.tcl char/pending.tcl char/verilog.tcl char/libread.tcl cells/table.tcl]
     if {[lindex $args 0] eq "-pending"} {
         set name [lindex $args 1]
         set args [lrange $args 2 end]
@@ -133,7 +133,7 @@ test railcap-3.5 {a capacitance of zero fails} -body {
 } -result {1 {error dr_and2_1 A/A_N fall_capacitance fall_capacitance of A_N is 0.0000000000, not positive}}
 
 test railcap-3.6 {a table with no pair of rail inputs fails} -body {
-    set dir [scratch_project char/railcap.tcl char/verilog.tcl char/libread.tcl]
+    set dir [scratch_project char/railcap.tcl char/pending.tcl char/verilog.tcl char/libread.tcl]
     file copy [file join $::cases railcap sampler.tcl] [file join $dir table.tcl]
     file copy [file join $::cases railcap equal.lib] [file join $dir equal.lib]
     lassign [run_in $dir tclsh char/railcap.tcl table.tcl equal.lib] code output
@@ -141,7 +141,7 @@ test railcap-3.6 {a table with no pair of rail inputs fails} -body {
 } -result {1 1}
 
 test railcap-3.7 {no Liberty file at all fails} -body {
-    set dir [scratch_project char/railcap.tcl char/verilog.tcl char/libread.tcl cells/table.tcl]
+    set dir [scratch_project char/railcap.tcl char/pending.tcl char/verilog.tcl char/libread.tcl cells/table.tcl]
     lassign [run_in $dir tclsh char/railcap.tcl cells/table.tcl] code output
     list $code [regexp {usage} $output]
 } -result {1 1}

@@ -15,7 +15,7 @@ proc symmetry {args} {
     if {[dict exists $::symmetry_runs $key]} {
         return [dict get $::symmetry_runs $key]
     }
-    set dir [scratch_project char/symmetry.tcl char/char.tcl char/verilog.tcl \
+    set dir [scratch_project char/symmetry.tcl char/pending.tcl char/char.tcl char/verilog.tcl \
         sim/ngspice.tcl cells/table.tcl]
     set options {}
     set table cells/table.tcl
@@ -324,7 +324,7 @@ test symmetry-4.10 {an ngspice that stops part-way fails every pair} -body {
 } -result {1 1 3}
 
 test symmetry-4.11 {an unknown corner fails every pair} -body {
-    set dir [scratch_project char/symmetry.tcl char/char.tcl char/verilog.tcl \
+    set dir [scratch_project char/symmetry.tcl char/pending.tcl char/char.tcl char/verilog.tcl \
         sim/ngspice.tcl cells/table.tcl]
     file mkdir [file join $dir build extracted]
     file copy [file join $::cases symmetry enc_over.spice] [file join $dir build extracted dr_enc_1.spice]
@@ -333,7 +333,7 @@ test symmetry-4.11 {an unknown corner fails every pair} -body {
 } -result {1 {error dr_enc_1 P/P_N unknown corner 'nokit' (known: tt ss ff)} {1 cell at nokit, capacitances in fF, 0 pairs compared, 0 within 2%, 0 over, 3 not measured}}
 
 test symmetry-4.12 {no cell named fails} -body {
-    set dir [scratch_project char/symmetry.tcl char/char.tcl char/verilog.tcl \
+    set dir [scratch_project char/symmetry.tcl char/pending.tcl char/char.tcl char/verilog.tcl \
         sim/ngspice.tcl cells/table.tcl]
     lassign [run_in $dir tclsh char/symmetry.tcl cells/table.tcl] code output
     list $code [regexp {usage} $output]
