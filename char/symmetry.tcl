@@ -249,11 +249,12 @@ proc jidra::symmetry::deck {corner cells lines} {
 # two more, so that the plain figures follow the operating point rather than
 # the layout: on the mirrored stand-in of dr_and2_1 in tests/cases/symmetry,
 # without its extra capacitor on T, T read 1.30 fF and F 1.79 fF, and the
-# current each sent into the other when driven was 0.47 against -0.02 fF.  Each member is therefore given its
-# own figure plus half of what it sends into the other less what it takes
-# from it, which splits the device's share evenly (1.545 fF each there).
-# Where the coupling of the two members is reciprocal, as wiring and
-# junctions are, both currents are equal and the figure is the plain total.
+# current each sent into the other when driven was 0.47 against -0.02 fF.
+# Each member is therefore given its own figure plus half of what it sends
+# into the other less what it takes from it, which splits the device's
+# share evenly (1.545 fF each there).  Where the coupling of the two members
+# is reciprocal, as wiring and junctions are, both currents are equal and
+# the figure is the plain total.
 
 # both figures of each pair {a b} of node indices in PAIRS, in F, from one
 # ngspice session
