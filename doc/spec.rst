@@ -519,9 +519,10 @@ table below.
      - one instance with CLK held low and the first data input (a
        precharged cell's first true rail, a sampler's data pin) high for
        1 ns once a cycle, 0.3 ns after CLK rises; for a precharged cell, one
-       more with CLK running and every input rail held low; 0.5 fF on each
-       output rail. A sampler evaluates in every cycle, so its CLK has no
-       check
+       more with CLK running and every input rail held low, and one with
+       CLK running and the same data input high, 0.3 to 1.3 ns into the
+       high phase; 0.5 fF on each output rail. A sampler evaluates in every
+       cycle, so its CLK has no check
    * - Inverter of the hand calculation
      - sky130_fd_sc_hd__inv_1 in every jidra cell's deck, its input high
        for 1 ns once a cycle, at 0, 15 and 30 fF
