@@ -83,11 +83,17 @@ proc jidra::sim::send {sessionVar {commands {}}} {
     dict incr session mark
     set mark [dict get $session mark]
     set token "@@jidra$mark"
-    if {$commands ne ""} {
-        puts $chan $commands
+
+    # an ngspice that has already stopped breaks the pipe instead
+    if {[catch {
+        if {$commands ne ""} {
+            puts $chan $commands
+        }
+        puts $chan "echo $token"
+        flush $chan
+    } message]} {
+        error "ngspice in [dict get $session folder] stopped before '$token' (see ngspice.out): $message"
     }
-    puts $chan "echo $token"
-    flush $chan
 
     set lines {}
     while {1} {
