@@ -229,3 +229,9 @@ below, with the time points that its deck writes.
 | `energy_dr_and2_1.sp` | 11 (6 measured, 2 pin checks, 3 inverters) | 18 | 8,132 | 21 s |
 | `energy_dr_enc_1.sp` | 8 (4 measured, 1 pin check, 3 inverters) | 7 | 3,303 | 6 s |
 | `energy_kit.sp` | 6 | 66 | 27,786 | 30 s |
+
+The precharge of dr_and2_1's inner nodes added `make symmetry` (one ngspice
+session for both cells) and a third pin check to dr_and2_1's deck. The whole
+of CI was timed again in a fresh clone of that change (commit b48c734),
+alone on 2 cores (`taskset -c 0,1 bash .ci/run`): 9 min 40 s, ending in
+`SIGNOFF OPEN` with 363 tests passed.
