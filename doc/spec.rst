@@ -135,7 +135,7 @@ two gates of each B rail are neighbours joined by one poly bar; the bars of
 B and B_N sit at the same height and have the same poly length. The
 precharge pfets sit over the footer on its two gate lines, with their
 shared VPWR contact over the footer's source, so one poly bar and one
-contact serve all four CLK gates of the network. The devices and their
+contact serve the four CLK gates there. The devices and their
 sizes are given in the table below.
 
 .. list-table::
@@ -611,8 +611,8 @@ both kinds of edge, because N1 is precharged: with CLK low, MN_A charges the
 floating foot node Z from N1 as A rises, so A's gate faces a channel near
 VPWR less a threshold and takes 0.71 of the Liberty figure at tt, while with
 CLK high the footer holds Z at VGND; the Liberty's figure is the mean of
-every rise of A in the characterisation cycles, which hold both. dr_enc_1's A is a single-rail pin, so
-its check also stands for the single-rail part. The rows are given in the
+every rise of A in the characterisation cycles, which hold both. dr_enc_1's
+A is a single-rail pin, so its check also stands for the single-rail part. The rows are given in the
 table below.
 
 .. list-table::
