@@ -60,9 +60,9 @@ across a junction with a kit cell. It is drawn by the Magic Tcl procedures of
 
 The implants and hvtp are written as Magic mask hints, so that they reach the
 cell edge as the kit's do. Diffusion keeps at least 0.14 um from the cell
-edge and the poly-contact implant at least 0.27 um, which the tap cell and the
-kit's cells require at a junction. The true and complement pins of every pair are drawn next to
-each other.
+edge and the poly-contact implant at least 0.27 um, which the tap cell and
+the kit's cells require at a junction. The true and complement pins of every
+pair are drawn next to each other.
 
 The nfet row holds contacts from y = 0.335 um with li extending 0.08 um along
 y, so that signal li clears the VGND rail; the output inverters use the kit's
@@ -433,9 +433,9 @@ The routing share follows from the balance ratio of 1.03: the ratio of the
 larger to the smaller total capacitance of the two rails of every routed
 pair. A ratio r on a rail of capacitance C adds about (r - 1) C VPWR^2 to one
 of the driving cell's cycles. The cycle's energy holds C VPWR^2 itself, so
-that share is at most r - 1, which is 0.03. The same check bounds each rail's coupling to rails of other pairs
-within that share, because coupling between pairs whose values differ draws
-charge that depends on both.
+that share is at most r - 1, which is 0.03. The same check bounds each rail's
+coupling to rails of other pairs within that share, because coupling between
+pairs whose values differ draws charge that depends on both.
 
 5.2 Decision of dr_enc_1
 ------------------------
@@ -595,24 +595,24 @@ high at the end of the transient where its span may lie in a window.
 Three checks of the measure run with it at every corner, each as rows. The
 first is a hand calculation on sky130_fd_sc_hd__inv_1, driven high once per
 cycle: its energy grows by C VPWR^2 when a load C is added. It sits in every
-jidra cell's deck and its rows take dr_and2_1's, because signoff binds no
-row to a deck that holds only kit cells. The second integrates every VPWR
-window of every deck again with ngspice's own cumulative trapezoid
-(``integ``), over windows taken from the deck's timing rather than from the
-clock waveform, and compares it with the first; for the kit's deck the
-figure is printed and gates nothing, for the same reason of signoff's, and
-stands as a row of ``signoff/pending``. The third is the second calculation
-of pin charge: with every input low, dr_and2_1's CLK discharges nothing as
-it rises; the data pin rises once a cycle with CLK held low, and in a
-precharged cell once more in an instance of its own while CLK is high. The
-mean charge that a pin takes over its span, over its checks, is compared
-with the corner's Liberty rise_capacitance times VPWR. dr_and2_1's A needs
-both kinds of edge, because N1 is precharged: with CLK low, MN_A charges the
-floating foot node Z from N1 as A rises, so A's gate faces a channel near
-VPWR less a threshold and takes 0.71 of the Liberty figure at tt, while with
-CLK high the footer holds Z at VGND; the Liberty's figure is the mean of
-every rise of A in the characterisation cycles, which hold both. dr_enc_1's
-A is a single-rail pin, so its check also stands for the single-rail part. The rows are given in the
+jidra cell's deck and its rows take dr_and2_1's, because signoff binds no row
+to a deck that holds only kit cells. The second integrates every VPWR window
+of every deck again with ngspice's own cumulative trapezoid (``integ``), over
+windows taken from the deck's timing rather than from the clock waveform, and
+compares it with the first; for the kit's deck the figure is printed and
+gates nothing, for the same reason of signoff's, and stands as a row of
+``signoff/pending``. The third is the second calculation of pin charge: with
+every input low, dr_and2_1's CLK discharges nothing as it rises; the data pin
+rises once a cycle with CLK held low, and in a precharged cell once more in
+an instance of its own while CLK is high. The mean charge that a pin takes
+over its span, over its checks, is compared with the corner's Liberty
+rise_capacitance times VPWR. dr_and2_1's A needs both kinds of edge, because
+N1 is precharged: with CLK low, MN_A charges the floating foot node Z from N1
+as A rises, so A's gate faces a channel near VPWR less a threshold and takes
+0.71 of the Liberty figure at tt, while with CLK high the footer holds Z at
+VGND; the Liberty's figure is the mean of every rise of A in the
+characterisation cycles, which hold both. dr_enc_1's A is a single-rail pin,
+so its check also stands for the single-rail part. The rows are given in the
 table below.
 
 .. list-table::
@@ -738,17 +738,17 @@ The kit's NED is above 1 because some cycles return charge to VPWR. Its mean
 energy is lower than a jidra cell's because a static gate draws nothing in a
 cycle whose output holds, which is the dependence on data that the jidra
 cells remove. At 15 fF the jidra rows fall to 0.0089, 0.0074 and 0.0080 for
-dr_and2_1 and to 0.0284 and 0.0199 for dr_enc_1 at tt. In dr_and2_1 every
-row now draws most at 00>11 at tt; counting the clock and the inputs
-raises its rows at tt and ff, where the inputs and the clock carry most of
-the spread, and lowers A last and B last at ss (0.0084 and 0.0077 against 0.0137 and
-0.0107 from VPWR alone). It lowers both dr_enc_1 rows, whose clock charge adds to every
-cycle and follows the data little. The checks of section 6.2 give 1.0286,
-1.0323 and 1.0219 (energy_cv2), 1.0052, 1.0036 and 1.0061
-(energy_cv2_step), at most 1.2e-5 (energy_second of both jidra decks;
-1.5e-5 printed for the kit's), 0.930, 0.940 and 0.926 for dr_and2_1's CLK,
-0.938, 0.948 and 0.928 for its A and 0.986, 0.988 and 0.987 for dr_enc_1's
-A (pin_charge) at tt, ss and ff.
+dr_and2_1 and to 0.0284 and 0.0199 for dr_enc_1 at tt. In dr_and2_1 every row
+now draws most at 00>11 at tt; counting the clock and the inputs raises its
+rows at tt and ff, where the inputs and the clock carry most of the spread,
+and lowers A last and B last at ss (0.0084 and 0.0077 against 0.0137 and
+0.0107 from VPWR alone). It lowers both dr_enc_1 rows, whose clock charge
+adds to every cycle and follows the data little. The checks of section 6.2
+give 1.0286, 1.0323 and 1.0219 (energy_cv2), 1.0052, 1.0036 and 1.0061
+(energy_cv2_step), at most 1.2e-5 (energy_second of both jidra decks; 1.5e-5
+printed for the kit's), 0.930, 0.940 and 0.926 for dr_and2_1's CLK, 0.938,
+0.948 and 0.928 for its A and 0.986, 0.988 and 0.987 for dr_enc_1's A
+(pin_charge) at tt, ss and ff.
 
 6.4 Misses
 ----------
@@ -901,23 +901,23 @@ side state is searched at the middle point of the table, and the side state
 that needs most setup is searched at the other eight points. Each search
 brackets the setup between an offset at which CLK has fallen before the rail
 starts and one at which the output is at 90% before CLK starts to fall, and
-halves the bracket six times. Below the setup the output's peak falls
-steeply (at tt at least 0.9639 of VPWR at the setup and at most 0.4427 of
-VPWR 30% short of it, in the bench ``setup_fall`` of the signoff run of the
-characterisation change), and a second simulation whose rails arrive at other times finds the
-edge a little away from the search's. So the table holds the least offset
-found to work plus the greater of 5 ps and 5%, and the bench ``setup_fall``
-holds the tables with the guard to 0.9 of VPWR. The runs without a guard that
-led to it were made while the characteriser was written, and their settings
-are not kept, so their figures are not quoted.
+halves the bracket six times. Below the setup the output's peak falls steeply
+(at tt at least 0.9639 of VPWR at the setup and at most 0.4427 of VPWR 30%
+short of it, in the bench ``setup_fall`` of the signoff run of the
+characterisation change), and a second simulation whose rails arrive at other
+times finds the edge a little away from the search's. So the table holds the
+least offset found to work plus the greater of 5 ps and 5%, and the bench
+``setup_fall`` holds the tables with the guard to 0.9 of VPWR. The runs
+without a guard that led to it were made while the characteriser was written,
+and their settings are not kept, so their figures are not quoted.
 
 The constrained rail arrives at least 2 ns after CLK starts to rise, because
 the floating precharged nodes droop while CLK is high, and a table searched
 with an earlier rail is too short for a rail that comes later. The runs that
 set the 2 ns were made while the characteriser was written, and their
-settings are not kept, so their figures are not quoted. The setup and hold of dr_enc_1 are searched in the same way at
-all nine points and written without a guard, because signoff's arcs check
-simulates them.
+settings are not kept, so their figures are not quoted. The setup and hold of
+dr_enc_1 are searched in the same way at all nine points and written without
+a guard, because signoff's arcs check simulates them.
 
 CLK is marked a clock pin (``clock : "true"``) in every Liberty file, as
 the kit marks the clock pins of its flip-flops, so that a block defines its
@@ -927,12 +927,12 @@ the evaluation launched by CLK's rising edge and the precharge by its
 falling edge.
 
 The leakage of a state with CLK high is read at the end of a 30 ns hold that
-follows the evaluation, with Gear's integration, and fails if it moves by more
-than 5% over the last 10 ns. An operating point is not used there, because the
-sense amplifier is bistable with CLK high and an operating point can settle
-it half-way between its two states, where it draws a crossing current many
-orders above the evaluated cell's leakage. With CLK low the precharge sets every node, and
-the operating point is used.
+follows the evaluation, with Gear's integration, and fails if it moves by
+more than 5% over the last 10 ns. An operating point is not used there,
+because the sense amplifier is bistable with CLK high and an operating point
+can settle it half-way between its two states, where it draws a crossing
+current many orders above the evaluated cell's leakage. With CLK low the
+precharge sets every node, and the operating point is used.
 
 7.3 Checks
 ----------
@@ -1095,14 +1095,14 @@ side state's.
 
 A jidra rail is slower than the kit's AND because the sense amplifier must
 flip before the output inverter switches, and its precharge goes through the
-same two stages. Precharging N1 and N0 made dr_and2_1's precharge faster
-(271 against 426 ps at tt) and its evaluation slower (340 against 321 ps),
-and lengthened the setup of A to the falling edge (313 against 235 ps). dr_enc_1 decides A = 0 against the weaker reference branch
-(0.42 by 1.00 um against MN_A's 0.42 by 0.15 um), so Y_N rises about 200 ps
-after Y would. Its rising
+same two stages. Precharging N1 and N0 made dr_and2_1's precharge faster (271
+against 426 ps at tt) and its evaluation slower (340 against 321 ps), and
+lengthened the setup of A to the falling edge (313 against 235 ps). dr_enc_1
+decides A = 0 against the weaker reference branch (0.42 by 1.00 um against
+MN_A's 0.42 by 0.15 um), so Y_N rises about 200 ps after Y would. Its rising
 setup and its hold of a falling A are the largest: a late 1 must still beat
-the reference, and an early 0 must not let the reference win before the
-sense amplifier has latched.
+the reference, and an early 0 must not let the reference win before the sense
+amplifier has latched.
 
 7.5 Run counts and time
 -----------------------
