@@ -4,6 +4,18 @@
 
 namespace eval jidra::pending {}
 
+# a leading -pending FILE of a check's arguments, as {file rest}
+proc jidra::pending::option {argv} {
+    if {[lindex $argv 0] ne "-pending"} {
+        return [list {} $argv]
+    }
+    set path [lindex $argv 1]
+    if {$path eq ""} {
+        error "-pending needs a file"
+    }
+    return [list $path [lrange $argv 2 end]]
+}
+
 # Rows keyed KIND:CELL:ITEM, as a dict from cell:item in lower case to the
 # row's key; a row of the kind that is not of that FORM with a reason fails.
 proc jidra::pending::rows {path kind form} {

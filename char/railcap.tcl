@@ -139,14 +139,7 @@ proc jidra::railcap::main {argv} {
     variable errors
     variable worst
 
-    set pending {}
-    if {[lindex $argv 0] eq "-pending"} {
-        set pending [lindex $argv 1]
-        set argv [lrange $argv 2 end]
-        if {$pending eq ""} {
-            error "-pending needs a file"
-        }
-    }
+    lassign [jidra::pending::option $argv] pending argv
     if {[llength $argv] < 2} {
         error "usage: tclsh char/railcap.tcl \[-pending FILE\] TABLE LIB ..."
     }

@@ -484,14 +484,7 @@ proc jidra::symmetry::main {argv} {
     variable over
     variable errors
 
-    set pending {}
-    if {[lindex $argv 0] eq "-pending"} {
-        set pending [lindex $argv 1]
-        set argv [lrange $argv 2 end]
-        if {$pending eq ""} {
-            error "-pending needs a file"
-        }
-    }
+    lassign [jidra::pending::option $argv] pending argv
     if {[llength $argv] < 2} {
         error "usage: tclsh char/symmetry.tcl \[-pending FILE\] TABLE CELL ..."
     }
