@@ -768,12 +768,7 @@ proc jidra::ned::corner_liberty {} {
     if {![info exists ::env(SIGNOFF_CORNER)] || $::env(SIGNOFF_CORNER) eq ""} {
         return ""
     }
-    set corner $::env(SIGNOFF_CORNER)
-    set paths [glob -nocomplain -directory [file join $root lib] jidra__${corner}_*.lib]
-    if {[llength $paths] != 1} {
-        error "[llength $paths] Liberty files for corner $corner in lib/, where one is needed"
-    }
-    return [lindex $paths 0]
+    return [jidra::libread::corner_file [file join $root lib] $::env(SIGNOFF_CORNER)]
 }
 
 proc jidra::ned::main {argv} {

@@ -34,11 +34,7 @@ proc jidra::setup_fall::setups {corner} {
     variable root
     variable cell
     variable slew
-    set paths [glob -nocomplain -directory [file join $root lib] jidra__${corner}_*.lib]
-    if {[llength $paths] != 1} {
-        error "[llength $paths] Liberty files for corner $corner in lib/, where one is needed"
-    }
-    set library [jidra::libread::read [lindex $paths 0]]
+    set library [jidra::libread::read [jidra::libread::corner_file [file join $root lib] $corner]]
     set group [jidra::libread::cell $library $cell]
     set result [dict create]
     foreach pin [jidra::libread::pins $group] {

@@ -227,6 +227,16 @@ proc jidra::libread::read {file} {
 # Access
 # ----------------------------------------------------------------------------
 
+# the one Liberty file of a corner in a folder, named jidra__CORNER_*.lib
+proc jidra::libread::corner_file {dir corner} {
+    set paths [glob -nocomplain -directory $dir jidra__${corner}_*.lib]
+    if {[llength $paths] != 1} {
+        error "[llength $paths] Liberty files for corner $corner in [file tail $dir]/, where one is needed"
+    }
+    return [lindex $paths 0]
+}
+
+
 # the first argument of a group, its name as the file gives it
 proc jidra::libread::name {group} {
     return [lindex [dict get $group args] 0]

@@ -828,31 +828,6 @@ test char-12.9 {corner names of the three corners} -body {
 # Setup bench
 # ----------------------------------------------------------------------------
 
-set signoff_names {SIGNOFF_CORNER SIGNOFF_VDD SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST}
-
-# Runs a command with the signoff variables of SETTINGS and no other; the
-# test's own environment is put back afterwards.
-proc with_signoff {settings script} {
-    set saved [dict create]
-    foreach name $::signoff_names {
-        if {[info exists ::env($name)]} {
-            dict set saved $name $::env($name)
-            unset ::env($name)
-        }
-    }
-    dict for {name value} $settings {
-        set ::env($name) $value
-    }
-    set code [catch {uplevel 1 $script} result options]
-    foreach name $::signoff_names {
-        unset -nocomplain ::env($name)
-    }
-    dict for {name value} $saved {
-        set ::env($name) $value
-    }
-    return -options $options $result
-}
-
 # runs the bench in a scratch project with the Liberty files named
 # (lib/NAME.lib, each a copy of the committed tt one); returns
 # {exit-code output}
@@ -884,19 +859,6 @@ test char-13.3 {the bench fails with two Liberty files for the corner} -body {
 test char-13.4 {another corner's Liberty file does not count} -body {
     setup_bench {SIGNOFF_CORNER ss} {jidra__tt_025C_1v80}
 } -result {1 {setup_fall.tcl: 0 Liberty files for corner ss in lib/, where one is needed}}
-
-# edges of a PWL source of a deck, each {start end rising}, times in ns
-proc pwl_edges {deck pin} {
-    regexp -line "^v[string tolower $pin] \\S+ 0 pwl\\((.*)\\)\$" $deck -> text
-    set points [string map {n {}} $text]
-    set edges {}
-    foreach {t1 v1} [lrange $points 0 end-2] {t2 v2} [lrange $points 2 end] {
-        if {$v1 != $v2} {
-            lappend edges [list $t1 $t2 [expr {$v2 > $v1}]]
-        }
-    }
-    return $edges
-}
 
 # For each falling edge of CLK, the data pin that rose last before it and
 # the time from that pin's 50% point to CLK's.

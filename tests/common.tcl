@@ -52,6 +52,48 @@ proc magic_build {dir cell} {
     return [run_in $dir magic -dnull -noconsole -rcfile $rc layout/build.tcl $cell]
 }
 
+# ----------------------------------------------------------------------------
+# Benches under signoff
+# ----------------------------------------------------------------------------
+
+set signoff_names {SIGNOFF_CORNER SIGNOFF_VDD SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST}
+
+# Runs a command with the signoff variables of SETTINGS and no other; the
+# test's own environment is put back afterwards.
+proc with_signoff {settings script} {
+    set saved [dict create]
+    foreach name $::signoff_names {
+        if {[info exists ::env($name)]} {
+            dict set saved $name $::env($name)
+            unset ::env($name)
+        }
+    }
+    dict for {name value} $settings {
+        set ::env($name) $value
+    }
+    set code [catch {uplevel 1 $script} result options]
+    foreach name $::signoff_names {
+        unset -nocomplain ::env($name)
+    }
+    dict for {name value} $saved {
+        set ::env($name) $value
+    }
+    return -options $options $result
+}
+
+# edges of a PWL source of a deck, each {start end rising}, times in ns
+proc pwl_edges {deck pin} {
+    regexp -line "^v[string tolower $pin] \\S+ 0 pwl\\((.*)\\)\$" $deck -> text
+    set points [string map {n {}} $text]
+    set edges {}
+    foreach {t1 v1} [lrange $points 0 end-2] {t2 v2} [lrange $points 2 end] {
+        if {$v1 != $v2} {
+            lappend edges [list $t1 $t2 [expr {$v2 > $v1}]]
+        }
+    }
+    return $edges
+}
+
 # scratch folders go before tcltest looks for files left behind
 proc forget_scratch {} {
     foreach dir [lsort -unique $::scratch_dirs] {
