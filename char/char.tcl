@@ -188,9 +188,11 @@ proc jidra::char::rising {description high} {
 # together: data rails that are set before CLK rise in the low phase, CLK
 # rises, the other rails rise in the high phase and the last one after them,
 # CLK falls, the output is given time to precharge, and the rails fall.
-# Times are in ns from the start of the cycle; an edge is {pin start ramp}.
+# With 'together' every rail falls with CLK instead, on CLK's ramp, as a
+# rail that a jidra cell drives can fall once CLK has fallen.  Times are in
+# ns from the start of the cycle; an edge is {pin start ramp}.
 
-proc jidra::char::cycle {before after last r settle} {
+proc jidra::char::cycle {before after last r settle {together 0}} {
     variable gap
     variable lead
     set rises {}
@@ -216,6 +218,10 @@ proc jidra::char::cycle {before after last r settle} {
     set falls {}
     set t $quiet
     foreach pin [concat $before $after $last] {
+        if {$together} {
+            lappend falls [list $pin $tf $r]
+            continue
+        }
         lappend falls [list $pin $t $r]
         set t [expr {$t + $r + $gap}]
     }
@@ -263,6 +269,26 @@ proc jidra::char::delay_cycles {description slew settle} {
             dict set cycle output [rising $description $high]
             lappend cycles $cycle
         }
+    }
+    return $cycles
+}
+
+# the precharge cycles of a precharged cell at one slew: every vector with
+# its pairs set before CLK, each rail falling with CLK
+proc jidra::char::together_cycles {description slew settle} {
+    if {[dict get $description kind] ne "precharged"} {
+        return {}
+    }
+    set r [ramp $slew]
+    set pairs [dict get $description pairs]
+    set cycles {}
+    for {set v 0} {$v < (1 << [llength $pairs])} {incr v} {
+        set high [rails $pairs $v]
+        set cycle [cycle $high {} {} $r $settle 1]
+        dict set cycle kind together
+        dict set cycle high $high
+        dict set cycle output [rising $description $high]
+        lappend cycles $cycle
     }
     return $cycles
 }
@@ -447,13 +473,15 @@ proc jidra::char::transient {sessionVar description cycles end vdd probes} {
 # ----------------------------------------------------------------------------
 
 # probes of one cycle: output crossings, the quiet rails, supply charge at
-# the window edges and the charge of every input edge
+# the window edges and the charge of every input edge; a cycle whose rails
+# fall with CLK gives only the charge of those falls
 proc jidra::char::cycle_probes {probesVar cycle description vdd} {
     variable full
     variable gap
     upvar 1 $probesVar probes
     set output [dict get $cycle output]
-    set from [expr {[dict get $cycle kind] eq "clk" ? [dict get $cycle t0] : [lindex [dict get $cycle trigger] 1]}]
+    set together [expr {[dict get $cycle kind] eq "together"}]
+    set from [expr {[dict get $cycle kind] in {clk together} ? [dict get $cycle t0] : [lindex [dict get $cycle trigger] 1]}]
     set tf [dict get $cycle tf]
     set marks [dict create]
     foreach level {0.2 0.5 0.8} {
@@ -473,7 +501,8 @@ proc jidra::char::cycle_probes {probesVar cycle description vdd} {
     dict set marks q_tf    [charge probes q_vpwr $tf]
     dict set marks q_quiet [charge probes q_vpwr [dict get $cycle quiet]]
     set edges {}
-    foreach key {rises falls} dir {rise fall} {
+    set kept [expr {$together ? {falls fall} : {rises rise falls fall}}]
+    foreach {key dir} $kept {
         foreach edge [dict get $cycle $key] {
             lassign $edge pin s r
             set stop [expr {$s + $r + $gap}]
@@ -483,11 +512,13 @@ proc jidra::char::cycle_probes {probesVar cycle description vdd} {
                 [expr {$pin eq [lindex [dict get $cycle trigger] 0]}]]
         }
     }
-    set r [dict get $cycle clock_ramp]
-    foreach at [list [dict get $cycle t0] $tf] dir {rise fall} {
-        lappend edges [list CLK $dir \
-            [charge probes q_clk $at] [charge probes q_clk [expr {$at + $r + $gap}]] \
-            {} {} 1]
+    if {!$together} {
+        set r [dict get $cycle clock_ramp]
+        foreach at [list [dict get $cycle t0] $tf] dir {rise fall} {
+            lappend edges [list CLK $dir \
+                [charge probes q_clk $at] [charge probes q_clk [expr {$at + $r + $gap}]] \
+                {} {} 1]
+        }
     }
     dict set marks edges $edges
     return $marks
@@ -507,7 +538,7 @@ proc jidra::char::cycle_figures {cycle marks values vdd load} {
             error "a rail other than $output reaches [{*}$get $name] V in the cycle at [dict get $cycle start] ns"
         }
     }
-    if {[dict get $cycle kind] eq "clk"} {
+    if {[dict get $cycle kind] in {clk together}} {
         set related CLK
         set mid [expr {[dict get $cycle t0] + [dict get $cycle clock_ramp] / 2.0}]
     } else {
@@ -546,13 +577,15 @@ proc jidra::char::cycle_figures {cycle marks values vdd load} {
 }
 
 # the slowest side state: for each arc and edge, the cycle of the greatest
-# delay, whose transition goes with it
+# delay, whose transition goes with it.  A cycle whose rails fall with CLK
+# repeats its CLK cycle up to CLK's fall, so it serves the precharge only.
 proc jidra::char::slowest {figures_list} {
     set arcs [dict create]
     foreach figures $figures_list {
         set output  [dict get $figures output]
         set related [dict get $figures related]
         foreach edge {rise fall} {
+            if {$edge eq "rise" && [dict get $figures kind] eq "together"} continue
             if {$edge eq "fall" && $related ne "CLK"} {
                 # a precharge is always CLK's arc
                 set key [list $output CLK fall]
@@ -958,7 +991,8 @@ proc jidra::char::characterise {table netlist lef cell corner rundir} {
         }
 
         # delay grid: one transient per load holds every slew; every cycle
-        # at the middle slew, elsewhere the CLK cycles and the kept states
+        # at the middle slew, elsewhere the CLK cycles and the kept states;
+        # after them, at every slew, the cycles whose rails fall with CLK
         set sequence {}
         set owners {}
         set first [lindex [delay_cycles $description [lindex $slews 0] $wait] 0]
@@ -971,6 +1005,14 @@ proc jidra::char::characterise {table netlist lef cell corner rundir} {
                     lappend sequence $cycle
                     lappend owners $si
                 }
+            }
+            incr si
+        }
+        set si 0
+        foreach slew $slews {
+            foreach cycle [together_cycles $description $slew $wait] {
+                lappend sequence $cycle
+                lappend owners $si
             }
             incr si
         }

@@ -322,3 +322,20 @@ here with the test or run that covers it, or the reason that none does yet.
        P_N (row ``symmetry:dr_and2_1:P``). The crossing with equal li1 and
        poly lengths comes with the mirror-image layout of the cell (row
        ``plan:layout:dr_and2_1_mirror``).
+
+5. Defects found after the landings
+===================================
+
+Defects found in landed work, and not by a review of the plan, are given in
+the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 40 35
+
+   * - Defect
+     - Fix
+     - Covered by
+   * - dr_and2_1's precharge arcs held rails falling late
+     - Characterised with rails also falling with CLK; up to 53% slower
+     - Bench ``precharge_fall`` and its planted fault

@@ -835,17 +835,30 @@ cycle for every vector with its pairs set before CLK (the CLK arcs) and for
 every vector with each pair last (the data arcs). A cell of n pairs has
 n 2^n data cycles, so only the middle slew runs them all. A first transient
 at the middle point (0.12 ns, 8.9 fF) finds the slowest cycle of every data
-arc, and the other slews run those cycles beside every CLK cycle (52 cycles
-per load for dr_and2_1 where all would be 60). dr_enc_1 has four cycles per
-slew, which sample A after A was 0 and 1. The first cycle of each transient
-warms the cell up and is not measured.
+arc, and the other slews run those cycles beside every CLK cycle. dr_enc_1
+has four cycles per slew, which sample A after A was 0 and 1. The first
+cycle of each transient warms the cell up and is not measured.
+
+A data rail that another jidra cell drives falls about one precharge delay
+after CLK falls, and earlier under clock skew. While the rails are still
+high, MP_PN1 and MP_PN0 help to charge T and F through the network, and
+P and P_N through the sense-amplifier nfets. A rail that falls with CLK
+cuts that help, and the precharge is slower (354 against 271 ps at tt at
+the middle point). So after the cycles above, every slew runs each vector
+of a precharged cell once more, with its rails falling together with CLK on
+CLK's ramp. These cycles serve only the precharge arcs and the falling
+capacitance of the data rails. dr_and2_1 then has 72 cycles per load, of
+which 20 let the rails fall with CLK.
 
 7.2 Views
 ---------
 
 The arcs and constraints of each cell are given in the table below. Every
 delay is that of the slowest side state at its grid point, and its
-transition comes from the same cycle.
+transition comes from the same cycle. For the precharge of dr_and2_1 the
+side states are the vectors, each with its rails falling after the outputs
+have settled and with its rails falling with CLK; the second is the slower
+at every grid point of the committed files.
 
 .. list-table::
    :header-rows: 1
@@ -883,7 +896,8 @@ transition comes from the same cycle.
      - pins
      - capacitance as charge over swing, averaged over every edge of the
        pin at the middle point, rising and falling apart, so that both rails
-       of a pair are measured over the same set of cycles; CLK is a clock
+       of a pair are measured over the same set of cycles; a data rail's
+       falling capacitance also takes its falls with CLK; CLK is a clock
        pin
    * - both
      - internal_power
@@ -969,6 +983,13 @@ given in the table below.
      - dr_and2_1 at the middle point of each setup_falling table, in both
        side states, in a deck written apart from the characteriser: the
        output reaches 90% of VPWR at the setup and does not 30% short of it
+   * - bench ``precharge_fall``, rows ``precharge_fall_delay`` and
+       ``precharge_fall_transition``
+     - dr_and2_1 at the middle point of its CLK arcs, in a deck written apart
+       from the characteriser, every vector with its rails falling with CLK
+       on CLK's ramp: the slowest vector's precharge delay and its fall
+       transition, for Y and for Y_N, within the larger of 5% and 2 ps of
+       cell_fall and fall_transition
    * - ``tests/second.test``
      - the CLK to Y delay and transition at the middle point and A's
        capacitance of the typical Liberty against a deck written apart from
@@ -980,6 +1001,19 @@ Signoff leaves the setup of dr_and2_1 to the falling edge unsimulated: with
 ``precharge = "!CLK"`` no input sequence it may drive lets a rail rise while
 CLK falls. The bench ``setup_fall`` stands in, and the item is the row
 ``own:arcs:dr_and2_1/setup_falling`` of ``signoff/pending``.
+
+Signoff's arcs check holds every data rail at its level through CLK's fall,
+so it never drives the rails falling with CLK, and it reads dr_and2_1's
+precharge 15% to 50% faster than the tables at the grid points it picks.
+The bench ``precharge_fall`` stands in, and the items are the row
+``jidra:arcs:dr_and2_1/*/*/CLK-Y*/fall`` of ``signoff/pending``. The planted
+fault ``tests/faults/precharge_fall_late.patch`` sets the middle point of
+Y's cell_fall in the typical Liberty back to 271.1 ps, its value with the
+rails falling late, and the row ``precharge_fall_delay`` fails under it. At
+tt's middle point the precharge now lies within 5% of the evaluation (354
+against 340 ps), so the delay of ``tests/second.test`` cannot tell a table
+read at the other edge there; its test 1.4, which asks for more, is a
+listed miss of ``tests/misses``.
 
 The symmetry check measures each node with ngspice on the extracted netlist
 and the kit's models, with CLK and every input rail low and VPWR at the
@@ -1006,10 +1040,9 @@ channel, 1.977 fF in all.
 The figures of each cell at the middle point of the grid (0.12 ns slew and
 8.9 fF, the kit's grid point 0.1225 ns and 8.9 fF) are given in the table
 below, beside sky130_fd_sc_hd__and2_1 and dfxtp_1 from the kit's Liberty.
-They are read from the committed Liberty files; ``make libs`` of this change
-wrote dr_and2_1's and that of the change that added the characteriser
-dr_enc_1's, which this change leaves as they were. Delays are the slowest
-side state's.
+They are read from the committed Liberty files, which ``make libs`` of the
+change that let the rails fall with CLK wrote. Delays are the slowest side
+state's.
 
 .. list-table::
    :header-rows: 1
@@ -1028,9 +1061,9 @@ side state's.
      - and2_1 A to X rise: 179
    * - dr_and2_1
      - CLK to Y fall (precharge), ps
-     - 271
-     - 414
-     - 201
+     - 354
+     - 537
+     - 264
      - and2_1 A to X fall: 195
    * - dr_and2_1
      - A last to Y rise, ps
@@ -1052,9 +1085,9 @@ side state's.
      - 
    * - dr_and2_1
      - capacitance A, A_N, B, B_N, CLK, fF
-     - 0.87, 0.87, 1.33, 1.34, 6.14
-     - 0.86, 0.85, 1.30, 1.30, 5.88
-     - 0.89, 0.89, 1.38, 1.37, 6.29
+     - 0.92, 0.92, 1.43, 1.43, 6.14
+     - 0.90, 0.90, 1.38, 1.38, 5.88
+     - 0.95, 0.95, 1.48, 1.47, 6.29
      - and2_1 A: 1.46
    * - dr_and2_1
      - cell leakage, pW
@@ -1095,9 +1128,11 @@ side state's.
 
 A jidra rail is slower than the kit's AND because the sense amplifier must
 flip before the output inverter switches, and its precharge goes through the
-same two stages. Precharging N1 and N0 made dr_and2_1's precharge faster (271
-against 426 ps at tt) and its evaluation slower (340 against 321 ps), and
-lengthened the setup of A to the falling edge (313 against 235 ps). dr_enc_1
+same two stages. Precharging N1 and N0 made dr_and2_1's evaluation slower
+(340 against 321 ps at tt) and lengthened the setup of A to the falling edge
+(313 against 235 ps). It also made the precharge faster while the data rails
+stay high (271 against 426 ps at tt), but a rail that falls with CLK cuts
+that help, and the table holds that slower case. dr_enc_1
 decides A = 0 against the weaker reference branch (0.42 by 1.00 um against
 MN_A's 0.42 by 0.15 um), so Y_N rises about 200 ps after Y would. Its rising
 setup and its hold of a falling A are the largest: a late 1 must still beat
@@ -1351,10 +1386,12 @@ capacitance of the pair over the lesser. The worst and median ratios over the
 
 These ratios are the baseline of plain routing, which the balanced routing of
 release 0.2 must beat; no limit is set on them yet. The block built again
-with this change's dr_and2_1, whose pins sit where they did, gives 1.461
-worst (g5_dr_and2_1) and 1.087 median in total, and 2.553 (s5_dr_enc_1) and
-1.163 by wire alone (``make pairs`` in ``make check`` on 6 cores): the
-plain router's choices move with the cells' other shapes. The output pair
+with the dr_and2_1 whose inner nodes are precharged, whose pins sit where
+they did, gives 2.553 (s5_dr_enc_1) and 1.163 by wire alone, and 1.454
+worst (g5_dr_and2_1) and 1.085 median in total with the pin capacitances of
+the Liberty files that let the rails fall with CLK (``make pairs`` on that
+change, on 8 cores): the plain router's choices move with the cells' other
+shapes. The output pair
 ``y[0]``, ``y_n[0]`` carries no pin load, so its total ratio is its wire
 ratio. The routed lengths of the rail with the largest wire capacitance
 (r13_n: met1 2.27, met2 5.22, met3 7.82 and met4 14.28 um), times the

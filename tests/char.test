@@ -91,11 +91,17 @@ test char-1.8 {the delay cycles of a table with overlapping rails are refused} -
 # Schedules
 # ----------------------------------------------------------------------------
 
-# every delay cycle of a cell at every slew, laid end to end as in a run
-proc schedule {description settle} {
+# every delay cycle of a cell at every slew, laid end to end as in a run,
+# and with 'together' the cycles whose rails fall with CLK after them
+proc schedule {description settle {together 0}} {
     set sequence [lrange [jidra::char::delay_cycles $description [lindex $jidra::char::slews 0] $settle] 0 0]
     foreach slew $jidra::char::slews {
         lappend sequence {*}[jidra::char::delay_cycles $description $slew $settle]
+    }
+    if {$together} {
+        foreach slew $jidra::char::slews {
+            lappend sequence {*}[jidra::char::together_cycles $description $slew $settle]
+        }
     }
     lassign [jidra::char::place $sequence 0.5] placed end
     return $placed
@@ -155,6 +161,44 @@ test char-2.3 {no two inputs move together in a delay cycle} -body {
     set overlaps
 } -result 0
 
+test char-2.8 {dr_and2_1 has a cycle for every vector whose rails fall with CLK} -body {
+    set kinds {}
+    foreach cycle [jidra::char::together_cycles $and2 0.12 6.0] {
+        lappend kinds [dict get $cycle kind]/[dict get $cycle high]/[dict get $cycle output]
+    }
+    set kinds
+} -result {{together/A_N B_N/Y_N} {together/A B_N/Y_N} {together/A_N B/Y_N} {together/A B/Y}}
+
+test char-2.9 {in them every rail set before CLK falls with CLK, on CLK's ramp} -body {
+    set result {}
+    foreach cycle [jidra::char::together_cycles $and2 0.43 6.0] {
+        set clock [list [dict get $cycle tf] [dict get $cycle clock_ramp]]
+        set rises {}
+        foreach edge [dict get $cycle rises] {
+            lappend rises [lindex $edge 0]
+        }
+        foreach edge [dict get $cycle falls] {
+            lassign $edge pin s r
+            lappend result [expr {$pin in $rises && [list $s $r] eq $clock && $s < [dict get $cycle quiet]}]
+        }
+        lappend result [llength [dict get $cycle falls]]
+    }
+    set result
+} -result {1 1 2 1 1 2 1 1 2 1 1 2}
+
+test char-2.10 {a sampler has no cycle whose rails fall with CLK} -body {
+    llength [jidra::char::together_cycles $enc 0.12 6.0]
+} -result 0
+
+test char-2.11 {the schedule with those cycles after the others is legal at every corner} -body {
+    set result {}
+    dict for {corner settle} $jidra::char::settle {
+        set waves [jidra::char::waveforms [dict get $and2 inputs] [schedule $and2 $settle 1] 1.8]
+        lappend result [backward $waves]
+    }
+    set result
+} -result {{} {} {}}
+
 # a cycle of the edges given, CLK high from 0 to 5 ns
 proc drawn {rises falls} {
     dict create t0 0.0 tf 5.0 quiet 6.0 clock_ramp 0.1 trigger {} \
@@ -191,10 +235,12 @@ test char-2.7 {a well-formed pair of edges gives a ramp of the given time} -body
 # 0.40 ns after the trigger's 50% point and falls through 80, 50 and 20%
 # at 0.20, 0.24 and 0.30 ns after CLK's; the supply gives 0.2 pC in the
 # evaluation and 0.05 pC in the precharge.  Options top and other set the
-# peak of the rising output and of the other rail.
+# peak of the rising output and of the other rail, and 'cycles together'
+# reads the cycles whose rails fall with CLK.
 proc reading {index args} {
-    set options [dict merge {top 1.8 other 0.0} $args]
-    lassign [jidra::char::place [jidra::char::delay_cycles $::and2 0.12 6.0] 0.5] placed
+    set options [dict merge {top 1.8 other 0.0 cycles delay} $args]
+    set cycles [jidra::char::[dict get $options cycles]_cycles $::and2 0.12 6.0]
+    lassign [jidra::char::place $cycles 0.5] placed
     set cycle [lindex $placed $index]
     set probes {}
     set marks [jidra::char::cycle_probes probes $cycle $::and2 1.8]
@@ -204,7 +250,7 @@ proc reading {index args} {
     }
 
     # trigger and precharge midpoints
-    if {[dict get $cycle kind] eq "clk"} {
+    if {[dict get $cycle kind] in {clk together}} {
         set mid [expr {[dict get $cycle t0] + 0.1}]
     } else {
         set mid [expr {[lindex [dict get $cycle trigger] 1] + 0.1}]
@@ -272,6 +318,21 @@ test char-3.8 {the other rail just under 0.1 VDD passes} -body {
     catch {figures 5 other [expr {0.1 * 1.8 - 1e-6}]}
 } -result 0
 
+# cycle 3 of the precharge cycles has A and B set before CLK, so Y rises
+test char-3.9 {delays of a cycle whose rails fall with CLK run from CLK's 50% points} -body {
+    set result [figures 3 cycles together]
+    list [dict get $result output] [dict get $result related] [dict get $result kind] \
+        [fixed [dict get $result rise_delay]] [fixed [dict get $result fall_delay]]
+} -result {Y CLK together 0.300000 0.240000}
+
+test char-3.10 {a cycle whose rails fall with CLK gives the charge of those falls alone} -body {
+    set result {}
+    foreach entry [dict get [figures 3 cycles together] pins] {
+        lappend result [dict get $entry pin]/[dict get $entry dir]
+    }
+    set result
+} -result {A/fall B/fall}
+
 # ----------------------------------------------------------------------------
 # Worst side states
 # ----------------------------------------------------------------------------
@@ -313,6 +374,18 @@ test char-4.4 {the CLK precharge keeps its own figures when it is the slower} -b
     set late  [measured Y_N A_N last {A_N B} 0.45 0.08 0.62 0.31 0.07]
     list [arc [list $clock $late] {Y_N CLK fall}] [arc [list $late $clock] {Y_N CLK fall}]
 } -result {{0.35 0.09 {A_N B_N}} {0.35 0.09 {A_N B_N}}}
+
+test char-4.8 {a precharge with the rails falling with CLK wins when it is the slower, in either order} -body {
+    set clock    [measured Y_N CLK clk {A_N B_N} 0.30 0.10 0.40 0.27 0.07]
+    set together [measured Y_N CLK together {A B_N} 0.30 0.10 0.40 0.36 0.08]
+    list [arc [list $clock $together] {Y_N CLK fall}] [arc [list $together $clock] {Y_N CLK fall}]
+} -result {{0.36 0.08 {A B_N}} {0.36 0.08 {A B_N}}}
+
+test char-4.9 {a cycle whose rails fall with CLK does not set the evaluate arc} -body {
+    set clock    [measured Y_N CLK clk {A_N B_N} 0.30 0.10 0.40 0.27 0.07]
+    set together [measured Y_N CLK together {A B_N} 0.33 0.11 0.43 0.36 0.08]
+    list [arc [list $clock $together] {Y_N CLK rise}] [arc [list $together $clock] {Y_N CLK rise}]
+} -result {{0.30 0.10 {A_N B_N}} {0.30 0.10 {A_N B_N}}}
 
 # a finished setup search of PIN in side state HIGH, least working offset HI
 proc search {pin high output hi} {
@@ -442,6 +515,72 @@ test char-6.3 {figures for fewer loads than the grid fail} -body {
 test char-6.4 {a slew with no measured cycle fails} -body {
     failure {jidra::char::reduce $and2 {{} {} {} {} {}}}
 } -result {no cycle measured at slew 0.01 ns and load 0.0005 pF}
+
+# Figures of a cycle from CLK at every point of the grid, with the charge
+# and energy of its edges: a CLK cycle gives 1 fC and 0.01 pJ on every
+# edge of every rail, a cycle whose rails fall with CLK 2 fC and 0.09 pJ
+# on each fall of the rails it set.
+proc synthetic {kind output high fall} {
+    set figures [measured $output CLK $kind $high 0.30 0.10 0.40 $fall 0.07]
+    dict set figures rise_energy 0.02
+    dict set figures fall_energy 0.01
+    set pins {}
+    if {$kind eq "clk"} {
+        foreach pin {A A_N B B_N CLK} {
+            foreach dir {rise fall} sign {1 -1} {
+                set entry [list pin $pin dir $dir trigger [expr {$pin eq "CLK"}] charge [expr {$sign * 1e-15}]]
+                if {$pin ne "CLK"} {
+                    lappend entry energy 0.01
+                }
+                lappend pins $entry
+            }
+        }
+    } else {
+        foreach pin $high {
+            lappend pins [list pin $pin dir fall trigger 0 charge -2e-15 energy 0.09]
+        }
+    }
+    dict set figures pins $pins
+    return $figures
+}
+
+proc synthetic_grid {} {
+    set per_load {}
+    foreach load $jidra::char::loads {
+        set by_slew [dict create]
+        for {set si 0} {$si < [llength $jidra::char::slews]} {incr si} {
+            dict set by_slew $si [list \
+                [synthetic clk Y {A B} 0.27] [synthetic clk Y_N {A_N B_N} 0.28] \
+                [synthetic together Y {A B} 0.36] [synthetic together Y_N {A_N B} 0.25]]
+        }
+        lappend per_load $by_slew
+    }
+    return $per_load
+}
+
+test char-6.7 {a rail's fall capacitance averages over the cycles whose rails fall with CLK, its rise and CLK's do not} -body {
+    set pins [dict get [jidra::char::reduce $and2 [synthetic_grid]] pins]
+    set result {}
+    foreach pin {A A_N B B_N CLK} {
+        lappend result $pin [format %.4g [dict get $pins $pin fall_charge]] [format %.4g [dict get $pins $pin rise_charge]]
+    }
+    set result
+} -result {A -1.333e-15 1e-15 A_N -1.333e-15 1e-15 B -1.5e-15 1e-15 B_N -1e-15 1e-15 CLK -1e-15 1e-15}
+
+test char-6.8 {the input energy and the power tables take the CLK cycles alone} -body {
+    set result [jidra::char::reduce $and2 [synthetic_grid]]
+    list [lsort -unique [dict get $result pins B fall_energy]] \
+         [lsort -unique [concat {*}[dict get $result power Y fall]]]
+} -result {0.01 0.01}
+
+test char-6.9 {the precharge arc takes the slower cycle, its evaluate arc the CLK cycle} -body {
+    set result {}
+    foreach arc [dict get [jidra::char::reduce $and2 [synthetic_grid]] arcs] {
+        lappend result [dict get $arc output]/[dict get $arc edge] \
+            [lsort -unique [concat {*}[dict get $arc delay]]] [dict get $arc states]
+    }
+    set result
+} -result {Y/rise 0.30 {{A B}} Y/fall 0.36 {{A B}} Y_N/rise 0.30 {{A_N B_N}} Y_N/fall 0.28 {{A_N B_N}}}
 
 test char-6.5 {the area comes from the named macro, not one whose name it begins} -body {
     list [fixed [jidra::char::lef_area [char_case area.lef] t_and2]] \

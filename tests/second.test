@@ -7,12 +7,15 @@ source [file join $::root char libread.tcl]
 
 # The deck in tests/cases/second is written apart from the characteriser:
 # its own sources, one cycle to warm up, the timed cycle after it.  Delay
-# and transition must agree within 5%, which a swapped edge (the precharge
-# delay is a third longer) or a table read at the wrong grid point fails;
-# the pin capacitance within 15%, because the Liberty averages every edge of
-# its cycles while this deck takes one rise with CLK low, one with CLK high
-# and one fall.  With N1 precharged, a rise with CLK low finds MN_A's
-# source floating and draws about half the charge of one with CLK high.
+# and transition must agree within 5%, which a table read at the wrong grid
+# point fails, and a swapped edge through the transition (the fall
+# transition is about half the rise); the precharge delay, taken with the
+# rails falling with CLK, lies within 5% of the evaluate delay here, which
+# 1.4 shows as a listed miss.  The pin capacitance must agree within 15%,
+# because the Liberty averages every edge of its cycles while this deck
+# takes one rise with CLK low, one with CLK high and one fall.  With N1
+# precharged, a rise with CLK low finds MN_A's source floating and draws
+# about half the charge of one with CLK high.
 
 proc second_run {} {
     if {[info exists ::second_values]} {

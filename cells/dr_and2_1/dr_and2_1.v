@@ -28,10 +28,10 @@ module dr_and2_1 (
     assign Y_N = CLK & (A & B_N | A_N & (B | B_N));
 
     specify
-        (CLK => Y) = (0.340, 0.271);
+        (CLK => Y) = (0.340, 0.354);
         (posedge A => (Y +: A)) = (0.350);
         (posedge B => (Y +: B)) = (0.320);
-        (CLK => Y_N) = (0.364, 0.273);
+        (CLK => Y_N) = (0.364, 0.358);
         (posedge A => (Y_N +: A)) = (0.378);
         (posedge A_N => (Y_N +: A_N)) = (0.379);
         (posedge B => (Y_N +: B)) = (0.316);

@@ -29,7 +29,10 @@ The project's tests (`make test`, which runs `tclsh tests/all.tcl`) read the
 extracted netlists, LEF views and routed block that `make` and `make block`
 build. A test whose input is missing fails and names the command that builds
 it, and a run in which any test is skipped exits non-zero, so a clone without
-`build/` never passes its tests.
+`build/` never passes its tests. A case that fails on the library as it
+stands is named with its reason in `tests/misses`; it still runs, the run
+reports it as a listed miss rather than a failure, and a listed case that
+passes fails the run.
 
 `make update` copies the generated Liberty files into `lib/`, the LEF and
 Verilog views into `cells/` and the generated energy decks into `bench/`,
@@ -122,11 +125,14 @@ mirror-image layouts are to bring together, are rows of `signoff/pending`
 
 `make` characterises every cell at tt, ss and ff with `char/char.tcl`, one
 ngspice process per cell and corner, and writes `build/lib/`; the method,
-the arcs and the results are in `doc/spec.rst`, section 7. Signoff's logic,
-liberty and arcs checks pass on both cells at all three corners. Its arcs
-check does not simulate dr_and2_1's setup to the falling edge of CLK, and the
-bench `setup_fall` stands in for it (row `own:arcs:dr_and2_1/setup_falling`
-of `signoff/pending`). Both rails of every input pair load their driver
+the arcs and the results are in `doc/spec.rst`, section 7. Signoff's logic
+and liberty checks pass on both cells at all three corners, and its arcs
+check on every arc but two kinds of dr_and2_1's. It does not simulate the
+setup to the falling edge of CLK, and the bench `setup_fall` stands in (row
+`own:arcs:dr_and2_1/setup_falling` of `signoff/pending`). It holds the data
+rails through CLK's fall, while the Liberty's precharge arcs are taken with
+the rails falling with CLK, the slower case, so the bench `precharge_fall`
+stands in there (row `jidra:arcs:dr_and2_1/*/*/CLK-Y*/fall`). Both rails of every input pair load their driver
 within 2% (`make railcap`); two li stubs on dr_and2_1's A_N and B_N balance
 them.
 
