@@ -40,13 +40,6 @@ namespace eval jidra::precharge_fall {
 source [file join $jidra::precharge_fall::root char libread.tcl]
 source [file join $jidra::precharge_fall::root sim ngspice.tcl]
 
-proc jidra::precharge_fall::env {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        error "$name is not set; the bench runs under signoff"
-    }
-    return $::env($name)
-}
-
 # ----------------------------------------------------------------------------
 # Liberty
 # ----------------------------------------------------------------------------
@@ -125,19 +118,12 @@ proc jidra::precharge_fall::deck {vdd} {
         set t $end
     }
 
-    set ports [jidra::sim::subckt_ports [env SIGNOFF_NETLIST] $cell]
-    set nodes {}
-    foreach port $ports {
-        switch -- $port {
-            VPWR - VPB {lappend nodes vpwr}
-            VGND - VNB {lappend nodes 0}
-            default    {lappend nodes [string tolower $port]}
-        }
-    }
+    set ports [jidra::sim::subckt_ports [jidra::sim::signoff_setting SIGNOFF_NETLIST] $cell]
+    set nodes [jidra::sim::bench_nodes $ports]
     set lines {}
     lappend lines "* precharge of $cell with its rails falling as CLK falls"
-    lappend lines ".include [env SIGNOFF_HEADER]"
-    lappend lines ".include [env SIGNOFF_NETLIST]"
+    lappend lines ".include [jidra::sim::signoff_setting SIGNOFF_HEADER]"
+    lappend lines ".include [jidra::sim::signoff_setting SIGNOFF_NETLIST]"
     lappend lines "vpwr vpwr 0 $vdd"
     dict for {pin points} $waves {
         lappend lines "v[string tolower $pin] [string tolower $pin] 0 pwl($points)"
@@ -240,9 +226,9 @@ proc jidra::precharge_fall::figures {slowest tables} {
 
 proc jidra::precharge_fall::main {} {
     variable root
-    set corner [env SIGNOFF_CORNER]
-    set vdd    [env SIGNOFF_VDD]
-    set dir    [env SIGNOFF_DIR]
+    set corner [jidra::sim::signoff_setting SIGNOFF_CORNER]
+    set vdd    [jidra::sim::signoff_setting SIGNOFF_VDD]
+    set dir    [jidra::sim::signoff_setting SIGNOFF_DIR]
     set tables [tables [jidra::libread::corner_file [file join $root lib] $corner]]
     lassign [deck $vdd] text probes cycles end
 

@@ -22,13 +22,6 @@ namespace eval jidra::setup_fall {
 source [file join $jidra::setup_fall::root char libread.tcl]
 source [file join $jidra::setup_fall::root sim ngspice.tcl]
 
-proc jidra::setup_fall::env {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        error "$name is not set; the bench runs under signoff"
-    }
-    return $::env($name)
-}
-
 # the setup of every data pin from the corner's Liberty, at the middle point
 proc jidra::setup_fall::setups {corner} {
     variable root
@@ -109,19 +102,12 @@ proc jidra::setup_fall::deck {setups vdd} {
         lappend probes "meas tran ${base}_yn max v(y_n) from=${tp}n to=${tdown}n"
         set t [expr {$t + $period}]
     }
-    set ports [jidra::sim::subckt_ports [env SIGNOFF_NETLIST] $cell]
-    set nodes {}
-    foreach port $ports {
-        switch -- $port {
-            VPWR - VPB {lappend nodes vpwr}
-            VGND - VNB {lappend nodes 0}
-            default    {lappend nodes [string tolower $port]}
-        }
-    }
+    set ports [jidra::sim::subckt_ports [jidra::sim::signoff_setting SIGNOFF_NETLIST] $cell]
+    set nodes [jidra::sim::bench_nodes $ports]
     set lines {}
     lappend lines "* setup of $cell to the falling edge of CLK"
-    lappend lines ".include [env SIGNOFF_HEADER]"
-    lappend lines ".include [env SIGNOFF_NETLIST]"
+    lappend lines ".include [jidra::sim::signoff_setting SIGNOFF_HEADER]"
+    lappend lines ".include [jidra::sim::signoff_setting SIGNOFF_NETLIST]"
     lappend lines "vpwr vpwr 0 $vdd"
     dict for {pin points} $waves {
         lappend lines "v[string tolower $pin] [string tolower $pin] 0 pwl($points)"
@@ -147,9 +133,9 @@ proc jidra::setup_fall::edge {start ramp from to} {
 # ----------------------------------------------------------------------------
 
 proc jidra::setup_fall::main {} {
-    set corner [env SIGNOFF_CORNER]
-    set vdd    [env SIGNOFF_VDD]
-    set dir    [env SIGNOFF_DIR]
+    set corner [jidra::sim::signoff_setting SIGNOFF_CORNER]
+    set vdd    [jidra::sim::signoff_setting SIGNOFF_VDD]
+    set dir    [jidra::sim::signoff_setting SIGNOFF_DIR]
     set setups [setups $corner]
     set text [deck $setups $vdd]
     set handle [open [file join $dir setup_fall.sp] w]

@@ -36,6 +36,28 @@ proc jidra::sim::subckt_ports {path cell} {
     error "$cell: $path has no .subckt $cell"
 }
 
+# nodes of a cell's ports in a bench: supplies and bulks on vpwr and 0, each
+# other port on the node of its own name in lower case
+proc jidra::sim::bench_nodes {ports} {
+    set nodes {}
+    foreach port $ports {
+        switch -- $port {
+            VPWR - VPB {lappend nodes vpwr}
+            VGND - VNB {lappend nodes 0}
+            default    {lappend nodes [string tolower $port]}
+        }
+    }
+    return $nodes
+}
+
+# a variable that signoff sets for a bench command
+proc jidra::sim::signoff_setting {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        error "$name is not set; the bench runs under signoff"
+    }
+    return $::env($name)
+}
+
 # ----------------------------------------------------------------------------
 # Session
 # ----------------------------------------------------------------------------
