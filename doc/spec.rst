@@ -1142,10 +1142,11 @@ amplifier has latched.
 7.5 Run counts and time
 -----------------------
 
-The run counts and times of the pilot run are given in the table below. It
-is ``taskset -c 0,1 make`` in a fresh clone of this change (2 cores, two
-characterisations at a time), and the figures are the ``runs`` and ``times``
-of each ``build/char/CORNER/CELL.tcl``. A run is one transient or one set of
+The run counts and times of the characterisation are given in the table
+below. They come from ``taskset -c 0,1 bash .ci/run`` in a fresh clone of
+commit 236fccb, alone on 2 cores, whose ``make`` runs two characterisations
+at a time; the figures are the ``runs`` and ``times`` of each
+``build/char/CORNER/CELL.tcl``. A run is one transient or one set of
 operating points in the cell's single ngspice process; a search is one setup
 or hold value.
 
@@ -1164,72 +1165,79 @@ or hold value.
    * - dr_and2_1
      - tt
      - 21
-     - 52
+     - 72
      - 40
-     - 10.4
-     - 44.1
-     - 26.6
-     - 82.1
+     - 10.3
+     - 73.4
+     - 40.7
+     - 125.7
    * - dr_and2_1
      - ss
      - 21
-     - 52
+     - 72
      - 40
-     - 9.5
-     - 46.9
-     - 30.9
-     - 88.2
+     - 10.7
+     - 88.1
+     - 37.6
+     - 137.5
    * - dr_and2_1
      - ff
      - 21
-     - 52
+     - 72
      - 40
-     - 9.1
-     - 41.0
-     - 28.6
-     - 79.7
+     - 9.0
+     - 74.5
+     - 39.5
+     - 124.1
    * - dr_enc_1
      - tt
      - 13
      - 20
      - 36
-     - 9.7
-     - 8.9
-     - 25.2
-     - 44.2
+     - 10.0
+     - 11.2
+     - 29.3
+     - 51.0
    * - dr_enc_1
      - ss
      - 13
      - 20
      - 36
-     - 8.9
-     - 10.8
-     - 28.3
-     - 48.4
+     - 9.4
+     - 11.6
+     - 36.3
+     - 57.7
    * - dr_enc_1
      - ff
      - 13
      - 20
      - 36
-     - 9.2
-     - 8.0
-     - 24.9
-     - 42.6
+     - 10.2
+     - 12.3
+     - 33.1
+     - 56.1
 
-The six processes took 385 s of one core, about 3.2 minutes on 2 cores. A
-grid cycle of dr_and2_1 costs about 0.16 s and a search about 0.7 s. For
-release 0.1 the projection counts dr_xor2_1 as dr_and2_1, and dr_maj3_1 and
-dr_xor3_1 at 3 pairs: 33 cycles in the first transient and 112 per load
-(32 at the middle slew, 20 at each other slew), and 72 searches (4 side
-states at the middle point and 8 other points for each of 6 rails). With
-the cost per cycle and per search of dr_and2_1 this gives about 160 s per
-three-input cell and corner, and about 200 s if the cost grows with the
+The six processes took 552 s of one core, about 4.6 minutes on 2 cores. The
+commit before the cycles whose rails fall with CLK (acfd773), run the same
+way on the same machine just before, took 111.9, 115.7 and 102.7 s for
+dr_and2_1 (grid 58.7, 62.2 and 52.1 s) and 492 s for all six. The 100 grid
+cycles that let the rails fall with CLK thus cost dr_and2_1 14 to 22 s a
+corner. The same commit had taken 385 s for all six in the pilot run of the
+characterisation change, so both runs here were about a quarter slower.
+
+For release 0.1 the projection counts dr_xor2_1 as dr_and2_1, and dr_maj3_1
+and dr_xor3_1 at 3 pairs: 33 cycles in the first transient and 152 per load
+(32 at the middle slew, 20 at each other slew and 40 whose rails fall with
+CLK), and 72 searches (4 side states at the middle point and 8 other points
+for each of 6 rails). At the costs of the earlier pilot run (0.16 s a grid
+cycle and 0.7 s a search of dr_and2_1) this gives about 190 s per
+three-input cell and corner, and about 235 s if the cost grows with the
 device count (24 devices against 19). All five cells at three corners then
-take 1,600 to 1,850 s of one core, 13 to 15.5 minutes on 2 cores, against
-the 15 minutes of the budget. The levers left, should the drawn cells
-need them, are the output's settling time, which is sized for 160 fF at
-every load, and one bisection step fewer (a search halves its bracket six
-times).
+take 1,860 to 2,140 s of one core, 15.5 to 17.8 minutes on 2 cores, over
+the 15 minutes of the budget; at the costs of this run it is about a
+quarter more. The levers left are the output's settling time, which is
+sized for 160 fF at every load, and one bisection step fewer (a search
+halves its bracket six times).
 
 7.6 Misses
 ----------

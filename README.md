@@ -136,25 +136,27 @@ stands in there (row `jidra:arcs:dr_and2_1/*/*/CLK-Y*/fall`). Both rails of ever
 within 2% (`make railcap`); two li stubs on dr_and2_1's A_N and B_N balance
 them.
 
-The counts and times of the pilot run are given in the table below, from
-`taskset -c 0,1 make` in a fresh clone (2 cores, two characterisations at a
-time), read from the `runs` and `times` of each `build/char/CORNER/CELL.tcl`.
-A run is one transient or one set of operating points in the cell's single
-ngspice process.
+The counts and times of the characterisation are given in the table below,
+from `taskset -c 0,1 bash .ci/run` in a fresh clone of commit 236fccb (2
+cores, two characterisations at a time), read from the `runs` and `times`
+of each `build/char/CORNER/CELL.tcl`. A run is one transient or one set of
+operating points in the cell's single ngspice process.
 
 | cell | corner | ngspice runs | time (s) |
 |---|---|---|---|
-| dr_and2_1 | tt | 21 | 82.1 |
-| dr_and2_1 | ss | 21 | 88.2 |
-| dr_and2_1 | ff | 21 | 79.7 |
-| dr_enc_1 | tt | 13 | 44.2 |
-| dr_enc_1 | ss | 13 | 48.4 |
-| dr_enc_1 | ff | 13 | 42.6 |
+| dr_and2_1 | tt | 21 | 125.7 |
+| dr_and2_1 | ss | 21 | 137.5 |
+| dr_and2_1 | ff | 21 | 124.1 |
+| dr_enc_1 | tt | 13 | 51.0 |
+| dr_enc_1 | ss | 13 | 57.7 |
+| dr_enc_1 | ff | 13 | 56.1 |
 
-The six processes took 385 s of one core. Counting the three-input cells of
-release 0.1 from these costs (`doc/spec.rst`, section 7.5), all five cells
-at three corners take an estimated 13 to 15.5 minutes on 2 cores, against
-the 15 minutes of the budget.
+The six processes took 552 s of one core; the commit before the cycles whose
+rails fall with CLK took 492 s in the same way on the same machine. Counting
+the three-input cells of release 0.1 from these costs (`doc/spec.rst`,
+section 7.5), all five cells at three corners take an estimated 15.5 to
+17.8 minutes on 2 cores at the costs of the earlier pilot run, over the 15
+minutes of the budget.
 
 ## Routed block
 
@@ -241,3 +243,12 @@ session for both cells) and a third pin check to dr_and2_1's deck. The whole
 of CI was timed again in a fresh clone of that change (commit b48c734),
 alone on 2 cores (`taskset -c 0,1 bash .ci/run`): 9 min 40 s, ending in
 `SIGNOFF OPEN` with 363 tests passed.
+
+The cycles whose rails fall with CLK and the bench `precharge_fall` were
+timed against the commit before them: fresh clones of acfd773 and of
+236fccb, each run alone on 2 cores of this machine in turn (`taskset -c 0,1
+bash .ci/run`), took 17 min 49 s and 19 min 27 s, both ending in `SIGNOFF
+OPEN`, with 363 and 404 tests passed. The same commit acfd773 had taken
+9 min 43 s in the CI run of its own change, so this machine ran these two
+about twice as slowly; the difference between them is the figure of this
+change.
