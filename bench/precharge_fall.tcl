@@ -44,6 +44,12 @@ source [file join $jidra::precharge_fall::root sim ngspice.tcl]
 # Liberty
 # ----------------------------------------------------------------------------
 
+# the middle value of an index, as jidra::libread::middle takes it
+proc jidra::precharge_fall::middle_index {table index} {
+    set values [dict get $table $index]
+    return [lindex $values [expr {([llength $values] - 1) / 2}]]
+}
+
 # cell_fall and fall_transition from CLK of every output, at the middle point
 proc jidra::precharge_fall::tables {path} {
     variable cell
@@ -60,7 +66,7 @@ proc jidra::precharge_fall::tables {path} {
                     error "$output has no $name table from CLK"
                 }
                 set table [dict get $timing tables $name]
-                if {[lindex [dict get $table index_1] 2] != $slew || [lindex [dict get $table index_2] 2] != $load} {
+                if {[middle_index $table index_1] != $slew || [middle_index $table index_2] != $load} {
                     error "$output: the middle point of its $name table is not at $slew ns and $load pF"
                 }
                 dict set result $output $name [jidra::libread::middle $table]
@@ -88,7 +94,6 @@ proc jidra::precharge_fall::deck {vdd} {
     variable lead
     variable evaluate
     variable low
-    variable full
     set ramp [expr {$slew / 0.6}]
     set waves [dict create]
     foreach pin {A A_N B B_N CLK} {

@@ -236,7 +236,6 @@ proc jidra::libread::corner_file {dir corner} {
     return [lindex $paths 0]
 }
 
-
 # the first argument of a group, its name as the file gives it
 proc jidra::libread::name {group} {
     return [lindex [dict get $group args] 0]
