@@ -2,10 +2,11 @@
 * ----------------------------------------------------------------------------
 * enc_margin.sp    decision margin of dr_enc_1 (signoff bench)
 * ----------------------------------------------------------------------------
-* CLK has a 4 ns period, rises through 50% at 2 + 4k ns and stays high
-* for 2 ns.  Instance 1 finds trip_v, the lowest high level of A at which
-* Y still rises (A is 0 in the first evaluation and rises 0.5 ns before
-* the second rising edge), by a 9-step bisection; margin_v = vdd - trip_v.
+* CLK has a 4 ns period and 50 ps edges, rises through 50% at 2 + 4k ns
+* and stays high for 2 ns.  Instance 1 finds trip_v, the lowest high
+* level of A at which Y still rises (A is 0 in the first evaluation and
+* rises 0.5 ns before the second rising edge), by a 9-step bisection;
+* margin_v = vdd - trip_v.
 * Instance 2 runs A = 0 0 1 1 0 0 1 0 1 1 0 at full swing, each value set
 * 0.5 ns before its rising edge, and wrong counts the evaluations whose
 * output pair is not the value sampled 1.9 ns after the edge (the rail of

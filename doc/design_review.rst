@@ -104,8 +104,8 @@ test is not built yet, the table says so, and the part stands as a row of
        correctly at tt, ss and ff, with its margin and its within-die spread
        (``doc/spec.rst``, section 4.3). The energy bench holds dr_enc_1 to
        two NED rows, ``ned_dr_enc_1_before`` and ``ned_dr_enc_1_inside``;
-       both miss 0.02 (0.054 and 0.038 at ss) and are rows of
-       ``signoff/pending`` (``doc/spec.rst``, section 6.4).
+       both miss 0.02 and are rows of ``signoff/pending``, with their
+       figures in ``doc/spec.rst``, sections 6.3 and 6.4.
    * - R8
      - Signoff's sample runs use tt_mm and drop a deck's own mc section, so
        die-to-die columns would repeat the within-die figures.
@@ -188,14 +188,14 @@ states it and what was done.
        both values of A, which a NED row alone does not catch and would even
        pass.
      - dr_enc_1 was sized for its decision margin over the within-die spread.
-       The sign-off bench ``bench/enc_margin.sp`` now holds it to four rows:
-       a margin of at least 0.40 V at every corner, at least 5 sigma of 32
-       within-die samples at tt, and no wrong output pair at any corner or in
-       any sample (``doc/spec.rst``, section 5.2). On the extracted layout it
-       passes all four in the signoff run given in the specification,
-       section 4.3. The within-die energy row, which will also fail a sample
-       with a wrong output pair, is not built yet (row
-       ``plan:bench:energy_wid``).
+       The sign-off bench ``bench/enc_margin.sp`` now holds it, with a 50 ps
+       CLK edge, to four rows: a margin of at least 0.40 V at every corner,
+       at least 5 sigma of 32 within-die samples at tt, and no wrong output
+       pair at any corner or in any sample (``doc/spec.rst``, section 5.2).
+       On the extracted layout it passes all four in the signoff run given
+       in the specification, section 4.3. The within-die energy row, which
+       will also fail a sample with a wrong output pair, is not built yet
+       (row ``plan:bench:energy_wid``).
    * - 3
      - The 0.05 NED ceiling was spent twice: 0.03 on routing by the balance
        ratio and up to 0.05 on the cell by its own row.
@@ -294,10 +294,9 @@ here with the test or run that covers it, or the reason that none does yet.
      - An encoder that cannot meet its share stops every release.
      - The encoder's energy rows ``ned_dr_enc_1_before`` and
        ``ned_dr_enc_1_inside`` run at tt, ss and ff in every signoff run and
-       stay listed misses in ``signoff/pending`` (NED 0.0268 to 0.0461 in
-       the signoff run of the change that precharged dr_and2_1's inner
-       nodes). The share is not raised. The encoder's redesign is ordered
-       before the pin rework.
+       stay listed misses in ``signoff/pending`` (figures in the
+       specification, sections 6.3 and 6.4). The share is not raised. The
+       encoder's redesign is ordered before the pin rework.
    * - D3
      - The symmetry rule measured wiring only.
      - ``char/symmetry.tcl`` (``make symmetry``, run in CI) measures the
@@ -339,3 +338,8 @@ the table below.
    * - dr_and2_1's precharge arcs held rails falling late
      - Characterised with rails also falling with CLK; up to 53% slower
      - Bench ``precharge_fall`` and its planted fault
+   * - Three statements claimed more than was measured
+     - Each now names its condition: the 50 ps CLK edge of the decision
+       rows, averages of the rail capacitances, a lower bound for the
+       encoder's NED with A before the edge
+     - Not covered by a test

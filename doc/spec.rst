@@ -382,10 +382,10 @@ extracted layout are those of section 4.3 (rows ``enc_margin`` and
 4.3 Figures
 -----------
 
-The decision of dr_enc_1 on its extracted layout is given in the table below
-(``bench/enc_margin.sp`` in ``signoff run signoff/jidra.toml``, one run per
-corner and 32 within-die samples at tt). The margin is VPWR less the lowest
-high level of A that still gives Y.
+The decision of dr_enc_1 on its extracted layout, with a 50 ps CLK edge, is
+given in the table below (``bench/enc_margin.sp`` in ``signoff run
+signoff/jidra.toml``, one run per corner and 32 within-die samples at tt).
+The margin is VPWR less the lowest high level of A that still gives Y.
 
 .. list-table::
    :header-rows: 1
@@ -462,6 +462,10 @@ chip. Its rows are given in the table below; the bench is
    * - enc_wrong_mismatch
      - no wrong output pair in any sample
      - 32 within-die samples at tt
+
+The rows are measured with a 50 ps CLK edge. The trip level of A rises as the
+CLK edge slows, and with a CLK edge of 1.5 ns, the Liberty's max_transition,
+enc_margin and enc_margin_sigma fail.
 
 Mismatch is sampled at tt only, where signoff samples it. Five sigma gives
 about 3 wrong encoders in 10 million. The margin of 0.40 V at every corner
@@ -726,13 +730,17 @@ is 0.5 fF in every jidra row and 5 fF in every kit row.
      - 1.03
      - 17.4 (VPWR only)
 
+The figures of dr_enc_1 with A before the edge are over the deck's sequence,
+in which each ordered pair meets one next value of A. A's next edge falls
+inside the window, so windows with the other next value, which the sequence
+lacks, can draw more, and these figures are a lower bound.
+
 The single-rail charge printed beside the rows is, at tt and the least load,
-a mean of 0.51 fJ (before) and 0.66 fJ
-(inside) for dr_enc_1's A, at most 2.04 and 2.66 fJ in the cycles where A
-rises, and a mean of 5.8, 4.5 and 8.1 fJ for the inputs of xor2_1, maj3_1
-and fa_1, at most 24.9, 19.3 and 35.3 fJ. The least is below zero, down to
--2.7 fJ for maj3_1: in a cycle where a pin holds high, the cell can push
-charge back into its driver.
+a mean of 0.51 fJ (before) and 0.66 fJ (inside) for dr_enc_1's A, at most
+2.04 and 2.66 fJ in the cycles where A rises, and a mean of 5.8, 4.5 and
+8.1 fJ for the inputs of xor2_1, maj3_1 and fa_1, at most 24.9, 19.3 and
+35.3 fJ. The least is below zero, down to -2.7 fJ for maj3_1: in a cycle
+where a pin holds high, the cell can push charge back into its driver.
 
 The kit's NED is above 1 because some cycles return charge to VPWR. Its mean
 energy is lower than a jidra cell's because a static gate draws nothing in a
@@ -764,11 +772,13 @@ limit at every corner, and each is a row of ``signoff/pending`` with its
 figures, the vector pairs that set them and the part that carries the
 spread.
 
-dr_enc_1 draws most in cycles that sample A = 1 (0>1 against 0>0 and 1>0),
-and VPWR carries the spread. A is high through the precharge before such a
-cycle, so MN_A's channel joins the precharged cluster of T, Z and F, and the
-extra charge is lost in the evaluation. The effect is smaller when A
-changes inside the high phase, after the decision.
+Over the deck's sequence, dr_enc_1 draws most in cycles that sample A = 1
+(0>1 against 0>0 and 1>0), and VPWR carries the spread. With A before the
+edge, the row's figures over that sequence are a lower bound (section 6.3).
+A is high through the precharge before such a cycle, so MN_A's channel joins
+the precharged cluster of T, Z and F, and the extra charge is lost in the
+evaluation. The effect is smaller when A changes inside the high phase,
+after the decision.
 
 The planted NED fault (architecture section 13) now has a passing row to
 break: it moves dr_and2_1's NED with both pairs together to 0.0205, and

@@ -106,10 +106,15 @@ cells as on the change that counted every driver).
 | cell | worst NED | VPWR part | scenario, corner | mean energy, tt, least load (fJ) |
 |---|---|---|---|---|
 | dr_and2_1 | 0.0134 | 0.0066 | together, tt | 89.1 to 89.6 |
-| dr_enc_1 | 0.0461 | 0.0544 | A before the edge, ss | 77.0 to 77.4 |
+| dr_enc_1 | 0.0461, a lower bound | 0.0544 | A before the edge, ss | 77.0 to 77.4 |
 | sky130_fd_sc_hd__xor2_1 | 1.27 | 1.27 | one change per cycle, ff | 8.5 |
 | sky130_fd_sc_hd__maj3_1 | 1.14 | 1.14 | one change per cycle, ff | 8.3 |
 | sky130_fd_sc_hd__fa_1 | 1.03 | 1.03 | one change per cycle, ff | 17.4 |
+
+dr_enc_1's figures with A before the edge are over the deck's sequence, in
+which each ordered pair meets one next value of A. A's next edge falls inside
+the window, so windows with the other next value, which the sequence lacks,
+can draw more, and these figures are a lower bound.
 
 Every row of dr_and2_1 passes at every corner, now that two pfets gated by
 CLK precharge its inner nodes N1 and N0; the planted NED fault breaks its
@@ -132,9 +137,12 @@ setup to the falling edge of CLK, and the bench `setup_fall` stands in (row
 `own:arcs:dr_and2_1/setup_falling` of `signoff/pending`). It holds the data
 rails through CLK's fall, while the Liberty's precharge arcs are taken with
 the rails falling with CLK, the slower case, so the bench `precharge_fall`
-stands in there (row `jidra:arcs:dr_and2_1/*/*/CLK-Y*/fall`). Both rails of every input pair load their driver
-within 2% (`make railcap`); two li stubs on dr_and2_1's A_N and B_N balance
-them.
+stands in there (row `jidra:arcs:dr_and2_1/*/*/CLK-Y*/fall`).
+
+Both rails of every input pair agree within 2% in the rise, fall and average
+capacitances of every Liberty file (`make railcap`). These are averages over
+several kinds of edge, and a single edge can differ by more. Two li stubs on
+dr_and2_1's A_N and B_N balance the pairs.
 
 The counts and times of the characterisation are given in the table below,
 from `taskset -c 0,1 bash .ci/run` in a fresh clone of commit 236fccb (2
