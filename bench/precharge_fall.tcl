@@ -123,19 +123,9 @@ proc jidra::precharge_fall::deck {vdd} {
         set t $end
     }
 
-    set ports [jidra::sim::subckt_ports [jidra::sim::signoff_setting SIGNOFF_NETLIST] $cell]
-    set nodes [jidra::sim::bench_nodes $ports]
-    set lines {}
-    lappend lines "* precharge of $cell with its rails falling as CLK falls"
-    lappend lines ".include [jidra::sim::signoff_setting SIGNOFF_HEADER]"
-    lappend lines ".include [jidra::sim::signoff_setting SIGNOFF_NETLIST]"
-    lappend lines "vpwr vpwr 0 $vdd"
-    dict for {pin points} $waves {
-        lappend lines "v[string tolower $pin] [string tolower $pin] 0 pwl($points)"
-    }
-    lappend lines "x1 $nodes $cell"
-    lappend lines "cy y 0 [format %.6gp $load]"
-    lappend lines "cyn y_n 0 [format %.6gp $load]"
+    set lines [jidra::sim::bench_head \
+        "precharge of $cell with its rails falling as CLK falls" \
+        $cell $vdd $waves [format %.6gp $load]]
     lappend lines ".end"
     return [list "[join $lines \n]\n" $probes $cycles $t]
 }

@@ -102,19 +102,8 @@ proc jidra::setup_fall::deck {setups vdd} {
         lappend probes "meas tran ${base}_yn max v(y_n) from=${tp}n to=${tdown}n"
         set t [expr {$t + $period}]
     }
-    set ports [jidra::sim::subckt_ports [jidra::sim::signoff_setting SIGNOFF_NETLIST] $cell]
-    set nodes [jidra::sim::bench_nodes $ports]
-    set lines {}
-    lappend lines "* setup of $cell to the falling edge of CLK"
-    lappend lines ".include [jidra::sim::signoff_setting SIGNOFF_HEADER]"
-    lappend lines ".include [jidra::sim::signoff_setting SIGNOFF_NETLIST]"
-    lappend lines "vpwr vpwr 0 $vdd"
-    dict for {pin points} $waves {
-        lappend lines "v[string tolower $pin] [string tolower $pin] 0 pwl($points)"
-    }
-    lappend lines "x1 $nodes $cell"
-    lappend lines "cy y 0 $load"
-    lappend lines "cyn y_n 0 $load"
+    set lines [jidra::sim::bench_head \
+        "setup of $cell to the falling edge of CLK" $cell $vdd $waves $load]
     lappend lines ".control"
     lappend lines "tran 5p ${t}n 0 10p"
     lappend lines {*}$probes

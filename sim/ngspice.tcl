@@ -50,6 +50,26 @@ proc jidra::sim::bench_nodes {ports} {
     return $nodes
 }
 
+# first lines of a bench deck under signoff: the title, signoff's model
+# header and extracted netlist, VPWR at vdd, a pwl source on each pin of
+# the dict waves (pin -> points), the cell, and load (a SPICE value) on Y
+# and Y_N
+proc jidra::sim::bench_head {title cell vdd waves load} {
+    set netlist [signoff_setting SIGNOFF_NETLIST]
+    set nodes [bench_nodes [subckt_ports $netlist $cell]]
+    set lines [list "* $title"]
+    lappend lines ".include [signoff_setting SIGNOFF_HEADER]"
+    lappend lines ".include $netlist"
+    lappend lines "vpwr vpwr 0 $vdd"
+    dict for {pin points} $waves {
+        lappend lines "v[string tolower $pin] [string tolower $pin] 0 pwl($points)"
+    }
+    lappend lines "x1 $nodes $cell"
+    lappend lines "cy y 0 $load"
+    lappend lines "cyn y_n 0 $load"
+    return $lines
+}
+
 # a variable that signoff sets for a bench command
 proc jidra::sim::signoff_setting {name} {
     if {![info exists ::env($name)] || $::env($name) eq ""} {
