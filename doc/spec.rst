@@ -1142,12 +1142,12 @@ same two stages. Precharging N1 and N0 made dr_and2_1's evaluation slower
 (340 against 321 ps at tt) and lengthened the setup of A to the falling edge
 (313 against 235 ps). It also made the precharge faster while the data rails
 stay high (271 against 426 ps at tt), but a rail that falls with CLK cuts
-that help, and the table holds that slower case. dr_enc_1
-decides A = 0 against the weaker reference branch (0.42 by 1.00 um against
-MN_A's 0.42 by 0.15 um), so Y_N rises about 200 ps after Y would. Its rising
-setup and its hold of a falling A are the largest: a late 1 must still beat
-the reference, and an early 0 must not let the reference win before the sense
-amplifier has latched.
+that help, and the table holds that slower case. dr_enc_1 decides A = 0
+against the weaker reference branch (0.42 by 1.00 um against MN_A's 0.42 by
+0.15 um), so Y_N rises about 200 ps after Y would. Its rising setup and its
+hold of a falling A are the largest: a late 1 must still beat the reference,
+and an early 0 must not let the reference win before the sense amplifier has
+latched.
 
 7.5 Run counts and time
 -----------------------
@@ -1405,14 +1405,13 @@ capacitance of the pair over the lesser. The worst and median ratios over the
 These ratios are the baseline of plain routing, which the balanced routing of
 release 0.2 must beat; no limit is set on them yet. The block built again
 with the dr_and2_1 whose inner nodes are precharged, whose pins sit where
-they did, gives 2.553 (s5_dr_enc_1) and 1.163 by wire alone, and 1.454
-worst (g5_dr_and2_1) and 1.085 median in total with the pin capacitances of
-the Liberty files that let the rails fall with CLK (``make pairs`` on that
+they did, gives 2.553 (s5_dr_enc_1) and 1.163 by wire alone, and 1.454 worst
+(g5_dr_and2_1) and 1.085 median in total with the pin capacitances of the
+Liberty files that let the rails fall with CLK (``make pairs`` on that
 change, on 8 cores): the plain router's choices move with the cells' other
-shapes. The output pair
-``y[0]``, ``y_n[0]`` carries no pin load, so its total ratio is its wire
-ratio. The routed lengths of the rail with the largest wire capacitance
-(r13_n: met1 2.27, met2 5.22, met3 7.82 and met4 14.28 um), times the
-platform's capacitance per um of each layer, give 4.90 fF against the
-5.59 fF of the extraction; ``tests/block.test`` 9.1 holds the two within 35%
-of each other.
+shapes. The output pair ``y[0]``, ``y_n[0]`` carries no pin load, so its
+total ratio is its wire ratio. The routed lengths of the rail with the
+largest wire capacitance (r13_n: met1 2.27, met2 5.22, met3 7.82 and met4
+14.28 um), times the platform's capacitance per um of each layer, give
+4.90 fF against the 5.59 fF of the extraction; ``tests/block.test`` 9.1 holds
+the two within 35% of each other.

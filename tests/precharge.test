@@ -32,7 +32,7 @@ test precharge-1.3 {below 40 ps the allowance is 2 ps, just past it is over} -bo
     list [fixed [jidra::precharge_fall::off 31.9 30.0]] [fixed [jidra::precharge_fall::off 32.1 30.0]]
 } -result {0.9500 1.0500}
 
-test precharge-1.4 {the present Liberty's 271.1 ps against 354.6 ps with the rails falling with CLK} -body {
+test precharge-1.4 {271.1 ps, the table with the rails falling late, against 354.6 ps with the rails falling with CLK} -body {
     fixed [jidra::precharge_fall::off 271.1 354.6]
 } -result 4.7095
 
